@@ -1,0 +1,59 @@
+# Skew-trim macro build
+
+SHELL := /bin/bash
+PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := input_buffer delay_cell mux2 mux_bias fine_delay out_stage arbiter replica_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+export PDK
+
+.PHONY: all netlists cells trim test test-rtl test-python signoff check clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: netlists trim
+
+# Run the trim search at typical
+trim: netlists
+	signoff sim signoff/skew_trim.toml search --corner tt
+
+# Own tests
+test: test-rtl test-python
+
+test-rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/ctrl_smoke.vvp rtl/skew_trim_ctrl.sv tests/rtl/ctrl_smoke_tb.sv
+	vvp -n build/rtl/ctrl_smoke.vvp | tee build/rtl/ctrl_smoke.log
+	@grep -q '^[0-9]* passed, 0 failed$$' build/rtl/ctrl_smoke.log
+
+test-python:
+	python3 -m pytest -q tests
+
+# Sign-off on every configuration, then the open items
+signoff: netlists
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: netlists test signoff
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+# xschem comments out its top cell's .subckt and .ends lines, so they are restored.
+# A HOME without .xschem makes some xschem runs exit with no netlist, so the folder is made first.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $< >/dev/null
+	@grep -q '^\*\*\.subckt $* ' build/xschem/$*.spice || { echo "netlist of $* has no subckt line"; exit 1; }
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+
+# Run every cell bench at typical
+CELL_BENCHES := $(basename $(notdir $(wildcard benches/cells/*.sp)))
+
+cells: netlists
+	@for bench in $(CELL_BENCHES); do echo "cell bench $$bench"; scripts/dev_sim tt benches/cells/$$bench.sp build/cells/$$bench || exit 1; done
+
+clean:
+	rm -rf build

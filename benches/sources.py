@@ -1,0 +1,40 @@
+"""Bench sources: clocks through 50 ohm, code lines as PWL, and the reference current."""
+
+PERIOD_NS = 1.0
+EDGE_PS = 50.0  # 0 to 100 %, so 30 ps from 20 to 80 %
+SWING = 0.3
+
+
+def cml_clock(name, node_p, node_n, delay_ns=0.0):
+    """A 1 GHz CML clock pair from 50 ohm, first rising edge starting at 1 ns plus delay_ns."""
+    start = 1.0 + delay_ns
+    width = PERIOD_NS / 2 - EDGE_PS * 1e-3
+    return "\n".join([
+        f"v{name}_p {name}_src_p 0 pulse({{vdd-{SWING}}} {{vdd}} {start:.6f}n {EDGE_PS}p {EDGE_PS}p {width:.6f}n {PERIOD_NS}n)",
+        f"v{name}_n {name}_src_n 0 pulse({{vdd}} {{vdd-{SWING}}} {start:.6f}n {EDGE_PS}p {EDGE_PS}p {width:.6f}n {PERIOD_NS}n)",
+        f"r{name}_p {name}_src_p {node_p} 50",
+        f"r{name}_n {name}_src_n {node_n} 50",
+    ])
+
+
+def reference_current(node):
+    """50 uA into the macro's iref pin through 50 ohm."""
+    return f"iiref vdd iref_src dc 50u\nriref iref_src {node} 50"
+
+
+def pwl_bits(name, node_prefix, width, codes, hold_ns, start_ns, edge_ps=50.0):
+    """One PWL source a bit, stepping through codes, each held hold_ns from start_ns on."""
+    lines = []
+    for bit in range(width):
+        points = []
+        level = None
+        for index, code in enumerate(codes):
+            value = (code >> bit) & 1
+            time = start_ns + index * hold_ns
+            if level is None:
+                points.append(f"0 {{{value}*vdd}}")
+            elif value != level:
+                points.append(f"{time:.4f}n {{{level}*vdd}} {time + edge_ps * 1e-3:.4f}n {{{value}*vdd}}")
+            level = value
+        lines.append(f"v{name}{bit} {node_prefix}{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
