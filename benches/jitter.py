@@ -60,6 +60,31 @@ print onoise_total
     return body
 
 
+def out_stage_deck():
+    """out_stage's noise referred to its input, integrated to 10 GHz, in V rms.
+
+    Its stages are DC coupled with a high gain, so the estimate takes its whole input-referred
+    noise over the slope of the edge at its input.
+    """
+    return f"""
+.options sparse
+vdd vdd 0 {{vdd}}
+{sources.reference_current("iref")}
+xbias iref vbn vbn vdd 0 replica_bias
+{HOLD}
+xdut in_p in_n clk_out vbn vdd 0 out_stage
+xarb clk_out 0 0 vdd early vdd 0 arbiter
+xload clk_load clk_out vdd 0 sg13g2_inv_2
+xwire clk_load 0 cparasitic c=10f
+.control
+noise v(xdut.swing) vhold_p {NOISE}
+setplot noise2
+let out_stage_input = inoise_total
+print out_stage_input
+.endc
+"""
+
+
 def slope_deck():
     """Differential slopes at every stage output on the path at code (7, 63)."""
     code = (7 << 6) | 63
@@ -96,6 +121,9 @@ def main():
             found = spicerun.run(spicerun.deck(f"jitter, {stage} noise", noise_deck(stage), header, netlist, levels=()),
                                  folder, f"noise_{stage}")
             noise[stage] = found["onoise_total"]
+        found = spicerun.run(spicerun.deck("jitter, out_stage noise", out_stage_deck(), header, netlist, levels=()),
+                             folder, "noise_out_stage")
+        noise["out_stage"] = found["out_stage_input"]
         found = spicerun.run(spicerun.deck("jitter, slopes at (7, 63)", slope_deck(), header, netlist), folder, "slopes")
         parts = []
         for index, (stage, node) in enumerate(PATH):
@@ -103,8 +131,11 @@ def main():
             if slope <= 0:
                 raise measure.MeasureError(f"slope at {node} is {slope} V/s, not a rising crossing")
             jitter_fs = noise[stage] / slope * 1e15
-            print(f"{node}: {noise[stage] * 1e6:.1f} uV over {slope * 1e-12 * 1e3:.3f} mV/ps is {jitter_fs:.1f} fs")
+            print(f"{node}: {noise[stage] * 1e6:.1f} uV over {slope * 1e-9:.3f} mV/ps is {jitter_fs:.1f} fs")
             parts.append(jitter_fs)
+        slope = found[f"slope{len(PATH) - 1}"]
+        parts.append(noise["out_stage"] / slope * 1e15)
+        print(f"out_stage input: {noise['out_stage'] * 1e6:.1f} uV over {slope * 1e-9:.3f} mV/ps is {parts[-1]:.1f} fs")
         total = measure.root_sum_square(parts)
     except KeyError as missing:
         spicerun.fail(f"measure {missing.args[0]} was not printed")

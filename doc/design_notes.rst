@@ -65,3 +65,19 @@ Reset check in Icarus
 Icarus 13 returned a wrong result for $isunknown on a concatenation of
 outputs, so the reset check reduces the outputs with XOR and compares the
 result with x.
+
+Faster output stage inflated the fine steps
+-------------------------------------------
+
+The first output stage (a 0.2 mA differential amplifier with diode loads,
+mirrors and two inverters) takes about 213 ps at tt and adds about 300 fs to
+the jitter estimate. A second design, a 0.8 mA resistor-loaded preamplifier
+AC-coupled through cap_cmim into a self-biased inverter, took about 60 ps and
+154 fs, with a fine buffer of two MIM units per cell to keep the range. Its
+delay depends strongly on the input edge rate at ss, where the fine edge slows
+as the bank grows, so the fine range seen at clk_out grew from 42 to 64 ps and
+the largest fine step to 1.31 ps at ss_cold and 1.25 ps at ss_hot (delay
+bench, schematic), over the 1.0 ps limit. A fine code change also kicked the
+coupled bias by about 3 ps for 1 ns at ss_cold. The first output stage and the
+one-unit bank were kept, because with them every delay row holds at every
+corner. The jitter row stays open.

@@ -34,12 +34,10 @@ def clock(name, shifts, low="0", high="{vdd}"):
 
 def driver(name, label, shifts):
     return f"""* drive the {label}
-* The last two stages copy out_stage's output inverters, so the edge at the arbiter is the real one.
 {clock(name, shifts, low="{vdd}", high="0")}
 r{name} {name}_source {name}_drive 50
 x{name}1 {name}_shaped {name}_drive vdd 0 sg13g2_inv_2
-x{name}2n {name}_mid {name}_shaped 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1
-x{name}2p {name}_mid {name}_shaped vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+x{name}2 {name}_mid {name}_shaped vdd 0 sg13g2_inv_2
 x{name}3n {name} {name}_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
 x{name}3p {name} {name}_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 x{name}wire {name} 0 cparasitic C=2f"""
@@ -61,27 +59,38 @@ def number_list(values):
     return " ".join(f"({value:g})" if value < 0 else f"{value:g}" for value in values)
 
 
-def deck(compares, cell="arbiter", title="arbiter decisions", note=None, verbose=False):
+def deck(compares, cell="arbiter", note=None):
     skews = [compare[0] for compare in compares]
     stop = FIRST + PERIOD * len(compares) + 0.2
-    text = f"{title}\n"
+    text = "arbiter decisions\n"
     if note:
         text += f"* {note}\n"
     text += f"""
 * supply
 vdd vdd 0 {{vdd}}
 
+* Each driver's last inverter matches out_stage's output edge into this load (20 to 80 % in
+* 53 to 77 ps) but not its pattern-dependent delay, so every skew reaches the pins as set.
+
 {driver("a", "main clock a", [0.0] * len(compares))}
 
-{driver("b", "reference clock b, shifted by each compare's skew", [skew / 1000 for skew in skews])}
+{driver("b", "reference clock b, late by each compare's skew", [skew / 1000 for skew in skews])}
 
-* change swap while both clocks are low
+* load each clock with the inverter and wire that it drives in the top cell
+xa_load a_load a vdd 0 sg13g2_inv_2
+xa_wire a_load 0 cparasitic C=10f
+xb_load b_load b vdd 0 sg13g2_inv_2
+xb_wire b_load 0 cparasitic C=10f
+
+* change swap while both clocks are low, through the top cell's buffers
 {swap_source(compares)}
 rswap swap_source swap_drive 50
-xswap1 swap_b swap_drive vdd 0 sg13g2_inv_2
-xswap2 swap swap_b vdd 0 sg13g2_inv_2
+xswap_buffer swap swap_drive vdd 0 sg13g2_buf_1
+xswap_invert swap_b swap vdd 0 sg13g2_inv_1
 
 * load early with the controller's first synchroniser flip-flop
+* Its clock comes from its own source, close to b's falling edge. Clocked through an inverter on b,
+* as in the top cell, it moved the flip point by 0.36 ps at ss_cold.
 xdut a b swap swap_b early vdd 0 {cell}
 vsample_source sample_source 0 pulse(0 {{vdd}} {FIRST + 0.5 - RAMP / 2:.4f}n {RAMP}n {RAMP}n {PERIOD / 2 - RAMP:.4f}n {PERIOD}n)
 rsample sample_source sample_drive 50
@@ -109,6 +118,7 @@ let errors = 0
 let fine_low = 0
 let swapped_high = 0
 let settle_worst = 0
+let settle_compare = 0
 let reads = 5
 let k = 0
 while k < length(skew_ps)
@@ -120,7 +130,7 @@ while k < length(skew_ps)
 
   * find both rising edges at the arbiter pins
   let first_index = floor((start-0.2n)/step)
-  let last_index = floor((start+0.3n)/step)
+  let last_index = floor((start+0.45n)/step)
   let a_window = v(a)[first_index,last_index]
   let b_window = v(b)[first_index,last_index]
   let a_edge = (first_index+mean(a_window lt middle)*length(a_window))*step
@@ -143,10 +153,11 @@ while k < length(skew_ps)
   if abs(skew_now) ge 0.2
     if settle gt settle_worst
       let settle_worst = settle
+      let settle_compare = k
     end
   end
 
-  * read early from the controller's sampling point, on the falling edge of b, to the next compare
+  * read early from 50 ps before b falls, where the controller samples, to the next compare
   let misses = 0
   let r = 0
   while r < reads
@@ -179,18 +190,16 @@ while k < length(skew_ps)
       echo "wrong read: compare $&k skew $&skew_now ps swap $&swap_now, $&misses of $&reads reads"
     end
   end
-"""
-    if verbose:
-        text += """  let settle_now = settle/1p
-  echo "compare $&k skew $&skew_now ps swap $&swap_now settle $&settle_now ps misses $&misses"
-"""
-    text += f"""  let k = k+1
+  let settle_now = settle/1p
+  echo "compare $&k skew $&skew_now ps swap $&swap_now settled after $&settle_now ps"
+  let k = k+1
 end
 
 * place each flip midway between the sweep's compares on either side of it
 let offset_ps = {FINE[0]}-0.025+0.05*fine_low/reads
 let offset_swapped_ps = {FINE[0]}-0.025+0.05*swapped_high/reads
 let settle_ps = settle_worst/1p
+echo "slowest settling: compare $&settle_compare"
 echo "errors = $&errors"
 echo "offset_ps = $&offset_ps"
 echo "offset_swapped_ps = $&offset_swapped_ps"
