@@ -61,7 +61,7 @@ The fine buffer's bank holds 63 units of 1.15 x 1.15 um cap_cmim on each
 output, each behind an NMOS switch to vss. Both output stages are identical
 and carry identical loads, so that their delays cancel in the comparison.
 
-The reference edge must reach ref_in REFERENCE_ARRIVAL after clk_in's edge
+The reference edge must reach ref_in 195 ps after clk_in's edge
 (crossing to crossing), within the 30 ps either way that the search is
 specified for. The window of arrivals that each corner can align is listed
 under Characteristics.
@@ -97,4 +97,30 @@ takes the majority of the next three.
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+.. image:: delay.png
+   :alt: Fine sweep and coarse taps at every corner (schematic)
+
+All figures come from the clean-clone CI run of this commit (schematic).
+
+============================================ ========== ========== ========== ==========
+Characteristic                               tt         ss_cold    ss_hot     ff_cold
+============================================ ========== ========== ========== ==========
+delay clk_in to clk_out at code (0, 0)       327.7 ps   381.8 ps   399.0 ps   290.0 ps
+delay ref_in to ref_clk                      220.6 ps   270.9 ps   275.0 ps   191.0 ps
+largest coarse step                          21.3 ps    22.7 ps    25.1 ps    20.7 ps
+fine step, smallest to largest (ps)          0.54-0.68  0.60-0.71  0.65-0.79  0.44-0.56
+fine range                                   35.6 ps    39.9 ps    42.4 ps    30.1 ps
+total range                                  177.5 ps   186.2 ps   194.5 ps   167.8 ps
+ref_in arrival that can be aligned (ps)      107-285    111-297    124-319    99-267
+residual after trim, reference -30/+30 ps    0.40/0.38  0.36/0.42  0.48/0.57  0.25/0.38
+search length, start to done                 131        130        130        131
+power during the search                      13.5 mW    11.6 mW    11.6 mW    15.5 mW
+jitter at code (7, 63), estimate from .noise 539 fs     475 fs     784 fs     503 fs
+arbiter offset                               -0.025 ps  -0.015 ps  -0.005 ps  -0.025 ps
+replica-bias loop phase margin               80.4 deg   77.8 deg   81.3 deg   77.7 deg
+============================================ ========== ========== ========== ==========
+
+The power excludes the controller, whose figure will come from the place-and-route flow.
+The jitter estimate misses its 150 fs limit at every corner, and the arbiter decides
+compares of 1 ps and less late at the slow corners (see the design notes and the open
+items). Both are open.

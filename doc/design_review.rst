@@ -100,7 +100,9 @@ or a project test, and the figures it gave are in the README's results table.
      - moderate
      - The fine sweep runs on a short path; only coarse codes and (7, 63) use
        the whole path.
-     - per-bench run times of the CI run, in the README.
+     - per-bench run times of the CI run, in the README: the search run is
+       the longest at up to 15 minutes, and the whole run took 21 minutes on
+       8 cores (about 85 minutes on 2 is an estimate, not a run).
    * - C1
      - The search bench re-centred the reference at every corner, which hid
        the main path's insertion delay.
