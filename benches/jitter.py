@@ -12,7 +12,7 @@ NOISE = "dec 20 10k 10G"
 SETTLE_NS = 4.0
 
 # Stage outputs on the path at code (7, 63), with the noise deck that stands for each
-PATH = [("input_buffer", "t0"), *((f"delay_cell", f"xcoarse.t{tap}") for tap in range(1, 8)),
+PATH = [("input_buffer", "t0"), *(("delay_cell", f"xcoarse.t{tap}") for tap in range(1, 8)),
         ("mux2", "xcoarse.m13"), ("mux2", "xcoarse.m21"), ("mux2_last", "coarse"), ("fine_delay", "fine")]
 
 # Each cell held at its crossing, loaded as on the path, with noiseless hold resistors

@@ -53,7 +53,9 @@ xdut clk_in_p clk_in_n ref_in_p ref_in_n iref clk_out ref_clk ctrl_clk early
 + code8 code7 code6 code5 code4 code3 code2 code1 code0 swap vdd 0 skew_trim
 
 * Controller in d_cosim
-* d_cosim takes the first node of each list as the vector's top bit.
+* d_cosim takes the first node of each list as the vector's top bit. Its output
+* delay of {OUTPUT_DELAY_PS:g} ps estimates the controller's clock-to-output delay at the
+* slow corner, until the place-and-route flow gives its figure.
 vrst rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})
 vstart start 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.05}n {{vdd}})
 vlow low 0 0

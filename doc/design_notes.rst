@@ -81,3 +81,19 @@ bench, schematic), over the 1.0 ps limit. A fine code change also kicked the
 coupled bias by about 3 ps for 1 ns at ss_cold. The first output stage and the
 one-unit bank were kept, because with them every delay row holds at every
 corner. The jitter row stays open.
+
+Arbiter too slow at the slow corners
+------------------------------------
+
+The first arbiter's cross-coupled NAND pair balanced near 0.5 V at ss_cold,
+where both thresholds are about 0.5 V, so it regenerated in weak inversion
+(about 85 ps time constant) and a 5 ps skew took about 700 ps to decide, past
+the controller's read. Compares of 1 ps and less were never latched there (59
+errors at ss_cold, arbiter bench). The mutex now has small PMOS loads that lift
+its balance point to 0.70 to 0.79 V, each side's load is switched off by its
+own grant, and the internal nodes are reset between compares, because an
+earlier version that fed the mutex straight to the hold latch made each
+decision depend on the previous one by up to 0.45 ps. Decisions of 0.2 ps
+settle in 316 ps at tt and 513 to 523 ps at ss, so 12 compares of 1 ps or
+less are still read late at ss_cold and ss_hot. They end on the right rail,
+and the search rows hold at every corner.
