@@ -100,7 +100,7 @@ Characteristics
 .. image:: delay.png
    :alt: Fine sweep and coarse taps at every corner (schematic)
 
-All figures come from the clean-clone CI run of this commit (schematic).
+All figures come from the clean-clone run of ``.ci/run`` on commit d384bd2 (schematic), the run that the README's results table names.
 
 ============================================ ========== ========== ========== ==========
 Characteristic                               tt         ss_cold    ss_hot     ff_cold

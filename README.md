@@ -17,7 +17,7 @@ This hard macro moves one channel's 1 GHz sample edge of a two-way time-interlea
 
 ## Results
 
-All figures are from the schematic (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), simulated by `signoff run signoff/skew_trim.toml` in the clean-clone run of `.ci/run` on the sources of this commit. The fine buffer is not drawn yet, so no figure is from an extracted layout. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs).
+All figures are from the schematic (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), simulated by `signoff run signoff/skew_trim.toml` in a clean-clone run of `.ci/run` on commit d384bd2. The commits after it changed documents, a comment in the search deck and a string in the jitter bench; the search and jitter benches gave the same figures at tt on them. The fine buffer is not drawn yet, so no figure is from an extracted layout. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
