@@ -7,8 +7,8 @@ import measure
 import sources
 import spicerun
 
-# The output stage's coupling capacitors settle in about 1.3 ns after the clock starts,
-# and a fine code change kicks them, so the fine codes are held three cycles.
+# Edges are measured once the bias and the output stage have settled from the operating point,
+# and each fine code is held three cycles so that a bank change has settled before its edge.
 SETTLE_NS = 8.0
 HOLD_NS = 2.0
 FINE_HOLD_NS = 3.0
@@ -16,7 +16,7 @@ OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7"
 
 
 def edge_measures(count, output, hold_ns=HOLD_NS):
-    """Delay of the second clock edge of each code, from the input's crossing to the output's.
+    """Delay of the last clock edge of each code's hold, from the input's crossing to the output's.
 
     ngspice prints a measure to six digits, so the delay itself is measured, not two edge times.
     The inputs are driven in antiphase, so in_p crosses its middle level where the pair crosses.

@@ -69,8 +69,8 @@ def deck(compares, cell="arbiter", note=None):
 * supply
 vdd vdd 0 {{vdd}}
 
-* Each driver's last inverter matches out_stage's output edge into this load (20 to 80 % in
-* 53 to 77 ps) but not its pattern-dependent delay, so every skew reaches the pins as set.
+* Each driver's last inverter has the size of out_stage's output inverter (4u/2u) and drives
+* the same load; a bench source stands in front of it so that every skew reaches the pins as set.
 
 {driver("a", "main clock a", [0.0] * len(compares))}
 
