@@ -18,9 +18,9 @@ xd6 t5_p t5_n t6_p t6_n vbn vdd vss delay_cell
 xd7 t6_p t6_n t7_p t7_n vbn vdd vss delay_cell
 
 * Dummy load on t7
-* It stands in for the next cell that every other tap drives, so t7's step
-* matches the others. It is biased and its outputs are left to its loads.
-xdummy t7_p t7_n dummy_p dummy_n vbn vdd vss delay_cell
+* It stands in for the next cell's input that every other tap drives, so t7's
+* step matches the others. Its tail is off, which saves a cell's current.
+xdummy t7_p t7_n dummy_p dummy_n vss vdd vss delay_cell
 
 * Tap muxes, level 1 (code bit 0)
 xm10 in_p in_n t1_p t1_n sel10_a sel10_b m10_p m10_n vbm vdd vss mux2

@@ -33,7 +33,7 @@ xnext out_p out_n vdd vdd select_on select_off next_p next_n vbn vdd 0 mux2
 
 .options method=gear reltol=1e-4
 .control
-save a_p a_n b_p b_n out_p out_n vbn vdd xdut.bias_a xdut.bias_b
+save a_p a_n b_p b_n out_p out_n vbn vdd
 save @n.xdut.xmtaila.nsg13_lv_nmos[vds] @n.xdut.xmtaila.nsg13_lv_nmos[vdss]
 save @n.xdut.xmtaila.nsg13_lv_nmos[ids] @n.xdut.xmtailb.nsg13_lv_nmos[ids]
 tran 0.1p 30n 0 0.5p
@@ -60,20 +60,16 @@ let swing_mv = (high - low) * 1e3
 let slope_mv_per_ps = slope * 1e-9
 print swing_mv slope_mv_per_ps
 
-* tail gates, the off tail and headroom while a is selected
-meas tran bias_on avg xdut.bias_a from=5n to=6n
-meas tran bias_ref avg vbn from=5n to=6n
-meas tran bias_off max xdut.bias_b from=5n to=6n
+* off tail and headroom while a is selected
+* The tails are switched at their sources, so the off tail's current is what its switch leaks.
 meas tran off_current avg @n.xdut.xmtailb.nsg13_lv_nmos[ids] from=5n to=6n
 meas tran tail_current avg @n.xdut.xmtaila.nsg13_lv_nmos[ids] from=5n to=6n
 let margin = @n.xdut.xmtaila.nsg13_lv_nmos[vds] - @n.xdut.xmtaila.nsg13_lv_nmos[vdss]
 meas tran margin_min min margin from=4n to=6n
-let gate_error_mv = (bias_ref - bias_on) * 1e3
-let gate_off_mv = bias_off * 1e3
 let off_tail_ua = off_current * 1e6
 let tail_ma = tail_current * 1e3
 let tail_margin_mv = margin_min * 1e3
-print gate_error_mv gate_off_mv off_tail_ua tail_ma tail_margin_mv
+print off_tail_ua tail_ma tail_margin_mv
 
 * both selects low: outputs rest at vdd
 meas tran rest_p min v(out_p) from=29n to=30n
@@ -82,9 +78,5 @@ meas tran supply avg v(vdd) from=29n to=30n
 let off_drop_mv = (supply - min(rest_p, rest_n)) * 1e3
 print off_drop_mv
 
-* dip of the bench's own vbn when the b tail gate is charged at 6 ns
-meas tran vbn_low min vbn from=6n to=10n
-let vbn_dip_mv = (bias_ref - vbn_low) * 1e3
-print vbn_dip_mv
 .endc
 .end
