@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK
 
-.PHONY: all netlists cells trim test test-rtl test-python signoff check clean
+.PHONY: all netlists cells trim test test-rtl test-python signoff check clean layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -31,7 +31,7 @@ test-python:
 	python3 -m pytest -q tests
 
 # Sign-off on every configuration, then the open items
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -48,6 +48,19 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $< >/dev/null
 	@grep -q '^\*\*\.subckt $* ' build/xschem/$*.spice || { echo "netlist of $* has no subckt line"; exit 1; }
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+
+# Draw the fine delay buffer
+KLAYOUT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout: build/gds/fine_delay.gds
+
+build/gds/fine_delay.gds: layout/fine_delay.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/fine_delay.py $@
+
+doc/fine_delay_layout.png: build/gds/fine_delay.gds layout/plot.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/plot.py $< $@
 
 # Run every cell bench at typical
 CELL_BENCHES := $(basename $(notdir $(wildcard benches/cells/*.sp)))
