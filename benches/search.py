@@ -16,9 +16,9 @@ SHIFT_PS = 30.0
 # Controller clock-to-output delay, an estimate of its slow corner until the flow gives one
 OUTPUT_DELAY_PS = 400.0
 START_NS = 5.0
-STOP_NS = 150.0
+STOP_NS = 165.0
 SKEW_CYCLES = 4
-OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7"
+OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
 
 
 def compile_controller(folder):
@@ -72,6 +72,8 @@ cdone done 0 1f
 cbusy busy 0 1f
 csat saturated 0 1f
 
+* save only what the measures read
+.save v(done) v(saturated) v(ref_clk) v(clk_out) i(vdd)
 .tran 5p {STOP_NS}n
 .meas tran tdone when v(done)={{vdd/2}} rise=1
 .meas tran sat find v(saturated) at={STOP_NS - 1}n

@@ -22,15 +22,14 @@ def reference_current(node):
     return f"iiref vdd iref_src dc 50u\nriref iref_src {node} 50"
 
 
-def pwl_bits(name, node_prefix, width, codes, hold_ns, start_ns, edge_ps=50.0):
-    """One PWL source a bit, stepping through codes, each held hold_ns from start_ns on."""
+def pwl_bits(name, node_prefix, width, changes, edge_ps=50.0):
+    """One PWL source a bit; changes is a list of (time in ns, code), the first at time 0."""
     lines = []
     for bit in range(width):
         points = []
         level = None
-        for index, code in enumerate(codes):
+        for time, code in changes:
             value = (code >> bit) & 1
-            time = start_ns + index * hold_ns
             if level is None:
                 points.append(f"0 {{{value}*vdd}}")
             elif value != level:
@@ -38,3 +37,17 @@ def pwl_bits(name, node_prefix, width, codes, hold_ns, start_ns, edge_ps=50.0):
             level = value
         lines.append(f"v{name}{bit} {node_prefix}{bit} 0 pwl({' '.join(points)})")
     return "\n".join(lines)
+
+
+def macro(changes, reference_delay_ns=0.1):
+    """The whole macro fed from the bench: supply, both clocks, iref, swap low and the code schedule."""
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        cml_clock("clk", "in_p", "in_n"),
+        cml_clock("ref", "ref_p", "ref_n", reference_delay_ns),
+        reference_current("iref"),
+        pwl_bits("code", "code", 9, changes),
+        "vswap swap 0 0",
+        "xdut in_p in_n ref_p ref_n iref clk_out ref_clk ctrl_clk early",
+        "+ code8 code7 code6 code5 code4 code3 code2 code1 code0 swap vdd 0 skew_trim",
+    ])

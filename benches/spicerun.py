@@ -36,21 +36,27 @@ def deck(title, body, header, netlist, levels=("coarse_delay", "skew_trim")):
 
 def run(text, folder, name, allowed_failures=()):
     """Run one deck; return its printed values. Any error or unexpected failed measure raises."""
+    return values(run_text(text, folder, name, allowed_failures))
+
+
+def run_text(text, folder, name, allowed_failures=()):
+    """Run one deck; return its log. Any error or unexpected failed measure raises."""
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(text)
     print(f"running {name} in {folder}", flush=True)
+    # Keep stderr apart, because its notes can land inside a line of stdout.
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
+                          stderr=subprocess.PIPE, text=True)
+    log.write_text(done.stdout + "\n* stderr\n" + done.stderr)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode} on {name}; see {log}")
-    if found := ERRORS.search(done.stdout):
+    if found := ERRORS.search(done.stdout + "\n" + done.stderr):
         raise SimulationError(f"ngspice reported '{found.group(0).strip()}' on {name}; see {log}")
     failed = [measure for measure in FAILED.findall(done.stdout) if measure.lower() not in allowed_failures]
     if failed:
         raise SimulationError(f"measures {', '.join(failed[:5])} failed on {name}; see {log}")
-    return values(done.stdout)
+    return done.stdout
 
 
 def values(text):

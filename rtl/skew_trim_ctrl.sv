@@ -17,9 +17,11 @@ module skew_trim_ctrl (
 );
 
     // A window runs from the code or swap change (slot 0) to the registered
-    // vote (slot 6); the next change is made one cycle later.
-    localparam logic [2:0] VOTE_SLOT = 3'd6;
-    localparam logic [2:0] LAST_SLOT = 3'd6;
+    // vote (slot 7); the next change is made one cycle later. The vote takes
+    // the compares 2.5, 3.5 and 4.5 ns after the change, or those one cycle
+    // earlier if early settles after the sampling edge.
+    localparam logic [2:0] VOTE_SLOT = 3'd7;
+    localparam logic [2:0] LAST_SLOT = 3'd7;
 
     typedef enum logic [2:0] {
         IDLE,

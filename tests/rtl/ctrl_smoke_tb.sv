@@ -6,6 +6,8 @@ module ctrl_smoke_tb;
 
     localparam int PERIOD = 1000;
     localparam int OUTPUT_DELAY = 400;
+    localparam int SEARCH_CYCLES = 148;
+    localparam int CYCLE_LIMIT = 160;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -23,9 +25,11 @@ module ctrl_smoke_tb;
     real step_fs = 400.0;
     real reference_fs;
     real offset_fs;
+    bit  late_arbiter = 1'b0;
     logic [8:0] seen_code;
     logic       seen_swap;
     time        changed_at;
+    time        age;
     int         failures = 0;
     int         passes = 0;
 
@@ -39,19 +43,30 @@ module ctrl_smoke_tb;
     always @(code or swap) begin
         seen_code <= #(OUTPUT_DELAY) code;
         seen_swap <= #(OUTPUT_DELAY) swap;
-        changed_at = $time + OUTPUT_DELAY;
+        changed_at = $time;
     end
 
+    function automatic logic true_early();
+        if (!seen_swap)
+            return main_delay(seen_code) + offset_fs < reference_fs;
+        return reference_fs + offset_fs < main_delay(seen_code);
+    endfunction
+
     // Compare on the reference's rising edge, midway between controller edges
-    // A compare within 600 ps of a change is corrupted, as the first one after a change can be.
+    // Compares that the vote must not use read inverted, and so does the one at 3.5 ns,
+    // so that a vote over any other three compares of the window goes wrong. A late
+    // arbiter settles after the sampling edge, so the vote takes compares one cycle
+    // earlier and the one at 1.5 ns is then read right.
     always @(negedge clk) begin
-        #10;
-        if ($time - changed_at < 600)
-            early <= $urandom_range(1, 0);
-        else if (!seen_swap)
-            early <= main_delay(seen_code) + offset_fs < reference_fs;
+        age = $time - changed_at;
+        if (late_arbiter) #520;
+        else #10;
+        if (age < 1500 || age == 3500 || (age > 4500 && age < 8 * PERIOD))
+            early <= ~true_early();
+        else if (age == 1500 && !late_arbiter)
+            early <= ~true_early();
         else
-            early <= reference_fs + offset_fs < main_delay(seen_code);
+            early <= true_early();
     end
 
     task automatic check(input string name, input bit ok, input string detail);
@@ -77,8 +92,10 @@ module ctrl_smoke_tb;
         @(posedge clk) #100 start = 1'b1;
         cycles = 0;
         started = 1'b0;
+        // Count the edges from start up to the one that sets done
         do begin
             @(posedge clk);
+            #1;
             cycles++;
             if (busy) begin
                 start = 1'b0;
@@ -93,7 +110,7 @@ module ctrl_smoke_tb;
             check("residual", residual_fs <= 1000.0, $sformatf("%0.2f ps at target %0.1f ps", residual_fs / 1000.0, target_fs / 1000.0));
         else
             listed("residual", residual_fs <= 1000.0, $sformatf("%0.2f ps at target %0.1f ps", residual_fs / 1000.0, target_fs / 1000.0), known);
-        check("cycles", cycles <= 160, $sformatf("%0d cycles", cycles));
+        check("cycles", cycles == SEARCH_CYCLES && cycles <= CYCLE_LIMIT, $sformatf("%0d cycles", cycles));
         repeat (4) @(posedge clk);
     endtask
 
@@ -112,6 +129,16 @@ module ctrl_smoke_tb;
             search(tap_fs[tap] + 11700.0, 4000.0);
             search(tap_fs[tap] + 2100.0, -4000.0, tap == 0 ? "target within the offset of the range's start" : "");
         end
+
+        // Repeat some searches with early settling after the sampling edge
+        late_arbiter = 1'b1;
+        foreach (tap_fs[tap]) begin
+            if (tap % 3 == 1) begin
+                search(tap_fs[tap] + 5200.0, 0.0);
+                search(tap_fs[tap] + 11700.0, 4000.0);
+            end
+        end
+        late_arbiter = 1'b0;
 
         // Load with code_in skewed around the load edge, at several phases
         for (int phase = 0; phase < 1000; phase += 125) begin

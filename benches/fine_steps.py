@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Fine steps of the drawn fine buffer, driven by the last mux and loaded by out_stage as in the macro."""
+
+import resource
+import sys
+import time
+
+import delay
+import measure
+import sources
+import spicerun
+
+# The bias loop settles from the operating point within a few cycles; code 0 is held through them.
+FIRST_EDGE_NS = 5.0
+CODES = 64
+OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
+
+
+def edges_ns():
+    """Start of the rising input edge that measures each code; holds follow the delay bench's rule."""
+    edges = [FIRST_EDGE_NS]
+    for code in range(1, CODES):
+        opened = delay.opened_units(code - 1, code) >= delay.OPENED_UNITS
+        edges.append(edges[-1] + (delay.OPENED_HOLD_NS if opened else delay.FINE_HOLD_NS))
+    return edges
+
+
+def code_lines(edges):
+    """One PWL source a fine bit, each code set half a cycle after the last code's edge, then the macro's kit buffer."""
+    lines = []
+    for bit in range(6):
+        points, level = ["0 0"], 0
+        for code in range(1, CODES):
+            value = (code >> bit) & 1
+            if value != level:
+                start = edges[code - 1] + 0.5
+                points.append(f"{start:.4f}n {{{level}*vdd}} {start + 0.05:.4f}n {{{value}*vdd}}")
+                level = value
+        lines.append(f"vcode{bit} code{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"xbuffer{bit} f{bit} code{bit} vdd 0 sg13g2_buf_16")
+    return "\n".join(lines)
+
+
+def delay_measures(edges):
+    """Delay from the input's crossing to clk_out's at each code, as trig/targ measures.
+
+    ngspice prints six digits, so two edge times at 100 ns would lose the femtoseconds that a step needs."""
+    lines = []
+    for code, edge in enumerate(edges):
+        window = edge - 0.2
+        lines.append(f".meas tran delay{code} trig v(in_p) val={{vdd-0.15}} rise=1 td={window:.3f}n"
+                     f" targ v(clk_out) val={{vdd/2}} rise=1 td={window:.3f}n")
+    return "\n".join(lines)
+
+
+def bench():
+    edges = edges_ns()
+    stop = edges[-1] + 0.8
+    return f"""
+{OPTIONS}
+vdd vdd 0 {{vdd}}
+{sources.cml_clock("clk", "in_p", "in_n")}
+{sources.reference_current("iref")}
+xbias iref vbn vbn vdd 0 replica_bias
+xmux_bias vbn vbm vdd 0 mux_bias
+xdriver in_p in_n drive_p drive_n vbn vdd 0 input_buffer
+xmux1 drive_p drive_n idle_p idle_n sel_a sel_b mux1_p mux1_n vbm vdd 0 mux2
+xmux2 mux1_p mux1_n idle_p idle_n sel_a sel_b mux2_p mux2_n vbm vdd 0 mux2
+xmux idle_p idle_n mux2_p mux2_n sel_b sel_a mux_p mux_n vbm vdd 0 mux2
+vidle idle_p 0 {{vdd}}
+ridle idle_p idle_n 1
+xsel_a sel_a vdd vdd 0 sg13g2_buf_1
+xsel_b sel_b 0 vdd 0 sg13g2_buf_1
+{code_lines(edges)}
+xdut mux_p mux_n fine_p fine_n f5 f4 f3 f2 f1 f0 vbn vdd 0 fine_delay
+xout fine_p fine_n clk_out vbn vdd 0 out_stage
+xarb clk_out ref_clk 0 vdd early vdd 0 arbiter
+xload clk_load clk_out vdd 0 sg13g2_inv_2
+xwire clk_load 0 cparasitic c=10f
+xref_inv ref_clk ref_src vdd 0 sg13g2_inv_2
+vref ref_src 0 pulse(0 {{vdd}} 1.55n 50p 50p 0.45n 1n)
+.save v(in_p) v(clk_out)
+.tran 5p {stop:.1f}n
+{delay_measures(edges)}
+"""
+
+
+def main():
+    header, netlist, folder = spicerun.environment()
+    started = time.time()
+    try:
+        found = spicerun.run(spicerun.deck("fine steps, drawn fine_delay", bench(), header, netlist, levels=()), folder, "fine_steps")
+        delays = [value * 1e12 for value in measure.finite("delays", [found[f"delay{code}"] for code in range(CODES)])]
+        step_min, step_max, fine_range = measure.fine_figures(delays)
+    except KeyError as missing:
+        spicerun.fail(f"measure {missing.args[0]} was not printed")
+    except (measure.MeasureError, spicerun.SimulationError) as error:
+        spicerun.fail(str(error))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"delay at code 0: {delays[0]:.3f} ps, at code 63: {delays[-1]:.3f} ps")
+    print(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s, wall {time.time() - started:.1f} s")
+    print(f"step_min_ps = {step_min:.6g}")
+    print(f"step_max_ps = {step_max:.6g}")
+    print(f"fine_range_ps = {fine_range:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
