@@ -58,8 +58,15 @@ The coarse line has seven delay cells after the input buffer. Every path
 from the input to the fine buffer crosses three muxes, and only the three on
 the selected path conduct, so the supply current does not depend on the code.
 The fine buffer's bank holds 63 units of 1.15 x 1.15 um cap_cmim on each
-output, each behind an NMOS switch to vss. Both output stages are identical
-and carry identical loads, so that their delays cancel in the comparison.
+output, each behind an NMOS switch to vss.
+
+The search aligns the rising edges of clk_out and ref_clk where they enter
+the arbiter. The two output stages are identical and carry identical loads,
+but they are driven by different edges (the fine buffer's edge on the main
+path, the reference input's own edge on the other), so their delays do not
+cancel. Their difference is part of the insertion delay that sets the window
+of reference arrivals, and every residual in this datasheet is the skew
+between clk_out and ref_clk at the arbiter after trim.
 
 The reference edge must reach ref_in 195 ps after clk_in's edge
 (crossing to crossing), within the 30 ps either way that the search is

@@ -97,3 +97,306 @@ decision depend on the previous one by up to 0.45 ps. Decisions of 0.2 ps
 settle in 316 ps at tt and 513 to 523 ps at ss, so 12 compares of 1 ps or
 less are still read late at ss_cold and ss_hot. They end on the right rail,
 and the search rows hold at every corner.
+
+Arbiter decisions before the sampling edge
+------------------------------------------
+
+The controller samples early at the rising edge of ctrl_clk, which is ref_clk
+inverted by one sg13g2_inv_2. That edge comes about 590 ps after the compared
+rising edges at ss_cold. The arbiter bench (benches/arbiter.sp) drives both
+pins through kit inverters and an inverter of out_stage's output size, loads
+them as the top cell does, and makes ctrl_clk from b. It reads early from
+100 ps before ctrl_clk rises, which covers the synchroniser's setup time and
+the clock tree, until the next compare can start. A compare is an error when
+early leaves its rail (10 % or 90 % of the supply) anywhere in that window.
+Each skew of 40, 10, 1 and 0.2 ps is judged in both signs, straight and
+swapped, right after a compare of the other sign. The flip point is found by
+halving from 1 ps after a compare at -40 ps and at +40 ps, and offset_ps is
+the mean of the two.
+
+The arbiter was redrawn by hand with the sizes of the first cut, and its
+netlist is the same device for device. These figures are from the schematic,
+one ``signoff sim signoff/skew_trim.toml arbiter`` run per corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - errors
+     - Slowest settling (ps)
+     - offset_ps
+     - Hysteresis (ps)
+     - Supply (uA)
+     - CPU (s)
+   * - tt
+     - 0
+     - 316
+     - 0
+     - -0.03
+     - 229
+     - 189
+   * - ss_cold
+     - 4
+     - 512
+     - 0.016
+     - 0.125
+     - 196
+     - 200
+   * - ss_hot
+     - 4
+     - 522
+     - 0.016
+     - 0.125
+     - 202
+     - 192
+   * - ff_cold
+     - 0
+     - 209
+     - 0
+     - -0.03
+     - 266
+     - 181
+
+The four errors at each slow corner are the compares of 0.2 ps. In a run of
+the same bench at ss_cold with ``scripts/dev_sim`` they settled 494 to 516 ps
+after the later edge, on the right rail and 70 to 95 ps before ctrl_clk rose,
+but inside the 100 ps margin. The 40 ps compares took 328 to 353 ps and the
+1 ps compares 444 to 468 ps, so most of the time is spent outside the mutex. In a 0.2 ps compare at ss_cold the requests reach the mutex
+about 100 ps behind the pins, the NAND pair reaches its metastable point about
+155 ps after the later edge and regenerates for about 165 ps with a time
+constant near 34 ps, and the filter and the hold latch take another 190 ps to
+bring early to its rail. Resizing single mutex devices (a wider load,
+cross-coupled device or request device, a smaller precharge device) moved the
+0.2 ps settling by at most 16 ps at ss_cold, and a latch of NAND gates in
+place of the hold latch and its assist made the swapped decision 50 ps slower.
+These trials ran on a three-cycle copy of the bench with ``scripts/dev_sim``.
+
+The controller's sampling edge was moved instead. ctrl_clk now passes two more
+kit inverters (sg13g2_inv_1 and sg13g2_inv_2) after ref_clk's inverter, which
+delays it by about 85 ps at tt, 140 ps at ss_cold and 57 ps at ff_cold (a
+``scripts/dev_sim`` run of the three cells). The synchroniser then samples
+about 730 ps after the compared edges at ss_cold, while the next compare can
+change early only once both inputs are high again, 1 ns after the last. The
+arbiter bench, whose drivers now have the size of out_stage's output inverter,
+read no errors at ss_cold and ss_hot, with the slowest decision settling 477
+and 484 ps after the later edge. clk_out's inverter drives an inv_1 dummy, so
+both arbiter inputs still see the same load.
+
+The search also tolerates a late compare because of its 8-cycle window. The vote
+takes the compares 2.5, 3.5 and 4.5 ns after a code or swap change. If early
+settles after the sampling edge, the synchroniser takes the previous compare
+and the vote uses those at 1.5, 2.5 and 3.5 ns instead, which still lie clear
+of the change. ``make test-rtl`` checks this. Its arbiter stand-in reads every
+compare that the vote must not use inverted, and also the one at 3.5 ns, so a
+vote over any other set of three compares goes wrong. It repeats some searches
+with early arriving after the sampling edge, and it checks that every search
+takes 148 cycles from start to done.
+
+Output stage rebuilt
+--------------------
+
+The first output stage took 213 ps at tt, because its only gain came from
+0.2 mA mirrors driving high-impedance nodes that every edge crossed at a few
+mV/ps. Its four gain stages gave 596 fs of the first cut's 649 fs at tt
+when each is counted at its own node (see the jitter attempts below).
+
+A first rebuild put a 0.4 mA resistor-loaded preamplifier (rppd of about
+0.95 kohm) ahead of a 0.4 mA differential-to-single-ended amplifier and two
+inverters. On its cell benches at tt it took 151 ps with a 12 mV/ps input edge
+and 177 ps with a 3.3 mV/ps edge, and its four gain stages gave 118, 194, 109
+and 32 fs (254 fs) at tt and 322 fs at ss_hot. The preamplifier lowered the
+converter's input common mode by 0.19 V, which left the converter tail 87 to
+104 mV short of saturation at ss_cold and ss_hot. The preamplifier was
+dropped, and its current was given to the converter.
+
+out_stage is now a differential-to-single-ended amplifier fed straight from
+the fine buffer, followed by two inverters, all DC coupled, so no coupled
+bias can be kicked by a fine code change:
+
+============  =============================================  ==========
+Gain stage    Devices                                        Node
+============  =============================================  ==========
+converter     M4, M5 (32u pair), M8 (16 tail units,          swing
+              0.8 mA), PMOS mirror M6, M7 (24u)
+inverter      M9, M10 (8u, 3u)                               mid
+inverter      M11, M12 (16u, 7u)                             out
+============  =============================================  ==========
+
+The mirror's devices are counted at swing, where their noise lands, because
+the mirror node itself is a diode node with a gain below one. The converter
+stage's noise at swing is linear in its input-referred noise, so it falls
+with the pair's gm and not with the swing node's load. A wider pair (48u)
+gave no less jitter on the macro (attempt 3 below), because its input
+capacitance slows the fine buffer's edge by as much as its gm gains.
+
+Each out drives one arbiter input and one sg13g2_inv_2 whose output carries a
+10 fF wire, about 54 fF at tt, and the cell benches use exactly that load.
+
+Figures from the schematic, with ``scripts/dev_sim`` on
+benches/cells/out_stage.sp and out_stage_noise.sp (the noise bench ramps the
+input at 3.5 mV/ps):
+
+==================================  ================  ================
+Figure                              tt                ss_hot
+==================================  ================  ================
+delay, 30 ps input edge             107 ps            155 ps
+delay, 7.2 and 2.8 mV/ps edges      124, 148 ps       181, 219 ps
+duty cycle                          54 %              52 %
+supply current, inverters included  0.99 mA           0.88 mA
+input capacitance (with Miller)     41 fF             40 fF
+converter tail Vds - Vdsat          185 mV            29 mV
+at the crossing
+converter at swing                  158 fs            177 fs
+first inverter at mid               59 fs             85 fs
+output inverter at out              21 fs             37 fs
+root sum of squares                 169 fs            200 fs
+==================================  ================  ================
+
+The stage misses the plan's 60 ps, and its delay still grows by about 24 ps
+at tt from a 7.2 to a 2.8 mV/ps input edge, because the converter is linear
+over that range and its crossing is set by the mirror's slower half. The
+fine steps hold at every corner with it (the delay bench's figures are in the
+README). The converter tail is in saturation at the crossing at tt and
+ss_hot, but it keeps only 29 mV of Vds - Vdsat at ss_hot, and it falls into triode
+away from the crossing when swing is pulled low, which does not move the
+edge. The project's tail_headroom row covers the CML tails of the line and
+the fine buffer, not this converter.
+
+Jitter attempts
+---------------
+
+The jitter row is estimated by the jitter bench: each gain stage's own noise
+at its own node (the generators of its own devices in ``.noise``, to 10 GHz,
+at the input offset that puts clk_out at vdd/2) over that node's slope in a
+transient at code (7, 63). Three attempts were made. Every figure below is
+from the schematic, each a ``signoff sim signoff/skew_trim.toml jitter`` run
+at the corner named.
+
+Attempt 1 is the first cut measured by this method. Attempt 2 widened the line
+cells with their current (0.8 mA, 12u pairs, 375 ohm loads), turned off t7's
+dummy tail, cut mux_bias to 0.3 mA, and replaced out_stage by the 0.8 mA
+converter described above. Attempt 3 widened the converter pair of attempt 2
+from 32u to 48u.
+
+===================================  ===========  ===========  ===========
+Stage (fs, tt / ss_hot)              Attempt 1    Attempt 2    Attempt 3
+===================================  ===========  ===========  ===========
+input_buffer                         39 / 43      36 / 41      36 / 41
+delay_cell 1 to 7                    45-79 /      42-69 /      42-69 /
+                                     51-83        48-74        48-74
+mux2, three levels                   86-99 /      73-84 /      73-84 /
+                                     99-134       86-120       87-120
+line, root sum of squares            241 / 281    212 / 253    212 / 254
+fine_delay                           92 / 121     86 / 125     88 / 129
+out_stage, all gain stages           596 / 782    210 / 280    211 / 285
+total                                649 / 839    310 / 398    312 / 403
+===================================  ===========  ===========  ===========
+
+Attempt 2 is kept. The rest of the line now dominates: its eleven stages come
+to 212 fs at tt and 253 fs at ss_hot, with out_stage and the fine buffer
+removed entirely. Each stage's noise is close to its load's kT/C with an
+excess factor near 2, and its jitter grows along the line because the edge
+slows from 11 mV/ps at t0 to 4.6 mV/ps at the last mux at tt (3.6 mV/ps at
+ss_hot), a ratio s of up to 2.4 against a clean step. A cross-coupled pair
+across the loads was tried in a chain of seven cells with mux-like loads at
+tt, at the same 0.87 to 1.0 mA per cell (an exploration deck, not one of the
+project's benches): the step grew from 18 to 25 to 29 ps, the slope fell from
+6.9 to 5.3 to 5.6 mV/ps and each stage gave 104 to 111 fs against 59 to 66 fs
+for the plain pair, so it was not used. A 16u pair at 0.8 mA gave 61 fs
+against 64 fs for the 12u pair, with a 25 ps step, and was not used either.
+
+To meet 150 fs at ss_hot, every line stage would have to stay near 40 fs,
+which needs the edge held near 11 mV/ps at every tap and mux output, and
+out_stage and the fine buffer would together have to stay under about 80 fs.
+At a 0.3 V swing that takes roughly twice the line's current and three to
+four times the converter's, far beyond the 16 mW limit (the macro draws
+about 15 mW now). The row stays open with the figures of attempt 2.
+
+Line widened with its current
+-----------------------------
+
+The line cells, the input buffer and the muxes now run at 0.8 mA with 12u
+pairs, 16 tail units and 375 ohm loads, which keeps the first cut's current
+density and a gain of about 1.2. t7's dummy cell keeps its pair as t7's load
+but has its tail off, and mux_bias runs at 0.3 mA (a 0.1 mA reference mirrored
+1:3 into six diode units). The coarse step stayed near 21 ps at tt, because
+the taps are loaded mostly by the next cell's and the mux's inputs, whose
+width grew with the current. The smallest tail Vds - Vdsat at ss_hot is 58 mV
+on the schematic (delay bench).
+
+Drawn bank lost a third of its range
+------------------------------------
+
+The first drawing of fine_delay gave 35 ps of fine range at ss_cold against
+51 ps for the schematic (fine_steps bench). Each unit's switched plate carries
+about 2.2 fF of drawn wiring and the switch drain, against 0.4 fF in the
+schematic, and an open unit leaves its MIM in series with that, so a 1.15 um
+unit moved about 1.3 fF instead of 1.8 fF. A grounded Metal5 grid between the
+plates, which keeps a unit's load independent of its neighbours' switches,
+adds to it. The unit was enlarged to 1.35 x 1.35 um, which brings the drawn
+step back to the schematic's range.
+
+Fine bit lines too slow
+-----------------------
+
+On the drawn bank the first edge after a change of the upper bits came out up
+to 24 ps early at ss_cold. Each bit line runs past every column of both banks
+(about 0.2 pF of wire) and up to 64 switch gates, and a sg13g2_buf_4 left the
+switches half on at the next edge. The fine bits now take sg13g2_buf_16.
+
+Opened units leak for a nanosecond
+----------------------------------
+
+With fast bit lines the first edge after 31 to 32 was still 0.45 ps late at
+ss_cold (fine_steps bench, extracted bank), and the next edge was settled.
+The error grows with the number of switches that open, about 0.015 ps per
+opened unit at ss_cold, and has the sign of extra capacitance. Its cause was
+not isolated. A plate left floating below ground once its output falls, with
+its switch conducting weakly until the plate has charged, fits the sign and
+the time. The search never sees it, because it compares from 1.5 ns
+after a change on. The delay and fine_steps benches hold a fine code for two
+cycles where the change opens three or more units, and for one cycle
+otherwise.
+
+Wide fingers cost tail headroom
+-------------------------------
+
+To shorten the simulations, the drawn pair and tail were first given four
+4u fingers and nine 16u fingers instead of eight 2u and thirty-six 4u
+fingers. The fine buffer's tail then kept only 27 mV of Vds - Vdsat at
+ss_cold on the whole path (delay bench, extracted), against 64 mV with the
+narrow fingers, because the wider fingers raise the pair's threshold and the
+tail no longer copies the replica's 4u unit. The narrow fingers were kept.
+
+Drawn bank sized between two rows
+---------------------------------
+
+On the extracted bank the fine range changes much more over the corners than
+the coarse step does. With 1.4 um units the delay bench (whole path,
+extracted fine buffer) read:
+
+==========================  ===========  ===========  ===========  ===========
+Figure                      ff_cold      tt           ss_cold      ss_hot
+==========================  ===========  ===========  ===========  ===========
+fine range                  25.5 ps      see README   50.2 ps      52.5 ps
+largest coarse step         19.9 ps                   21.0 ps      21.9 ps
+fine_over_coarse            1.28                      2.39         2.40
+largest fine step           0.49 ps                   1.00 ps      1.14 ps
+==========================  ===========  ===========  ===========  ===========
+
+The range at ss_hot is 2.1 times that at ff_cold. R x C of the bank accounts
+for about 1.3 times of it, and out_stage for the rest: its delay grows by
+about 24 ps at tt and 38 ps at ss_hot as its input edge slows from 7 to
+2.8 mV/ps (out_stage cell bench), and the fine edge slows that much from code
+0 to code 63. The same dependence makes the steps at low codes about 1.4
+times the mean at ss_hot. A step of at most 1.0 ps at ss_hot then allows a
+range of about 46 ps, while fine_over_coarse of 1.3 at ff_cold needs about
+26 ps there, a spread of 1.8 against the 2.1 measured, so no unit size meets
+both rows. Three sizes were drawn and extracted: 1.15 um gave 35 ps of range
+at ss_cold (fine_steps bench), 1.35 um gave fine_over_coarse 1.18 at ff_cold
+and a largest step of 0.89 ps at ss_hot (with the wide fingers above), and
+1.4 um gave the table above. 1.4 um is kept, because it misses
+fine_over_coarse at ff_cold by 1.3 % and holds every step at three corners.
+What would close both rows is an out_stage whose delay does not depend on
+its input edge, for example one that cancels the converter's offset between
+its two halves, which would also cut the corner spread to that of R x C.

@@ -5,8 +5,11 @@ The plan of the macro was reviewed before design by reviewers who had no part
 in it. Each finding below names the case that failed, its severity, what was
 built, and the run that covers it. Findings R1 to R11 come from the first
 review of the plan; C1 and C2 come from a second review of the plan and the
-specification. Where a run is named, it is a bench of ``signoff/skew_trim.toml``
-or a project test, and the figures it gave are in the README's results table.
+specification. F1 to F9 come from the review of the first cut's results, and V1
+to V12 from the review of the plan's revision after the first cut. Where a run
+is named, it is a bench of ``signoff/skew_trim.toml`` or
+``signoff/fine_delay.toml`` or a project test, and the figures it gave are in
+the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +34,10 @@ or a project test, and the figures it gave are in the README's results table.
        to 158 to 160 cycles.
      - serious
      - One clock (ctrl_clk), a two-flop synchroniser and a two-deep history,
-       vote registered at cycle 6, next change at cycle 7.
-     - search rows cycles_early and cycles_late (131 cycles at tt from start
-       to done); RTL smoke test. The logic bench over the model is not built
-       yet.
+       vote registered at cycle 7, next change at cycle 8 (see F5).
+     - search rows cycles_early and cycles_late; RTL smoke test, which checks
+       148 cycles from start to done. The logic bench over the model is not
+       built yet.
    * - R3
      - The jitter budget gave each CML stage less than its own load's kT/C
        noise.
@@ -123,3 +126,154 @@ or a project test, and the figures it gave are in the README's results table.
        ctrl_clk cycles.
      - RTL smoke test: load at eight phases with code_in changing 40 ps to
        100 ps around load's falling edge.
+   * - F1
+     - The jitter bench counted out_stage as its input-referred noise to
+       10 GHz over the fine buffer's slope, most of it above the stage's
+       bandwidth, and held the inverters railed at a balanced input.
+     - serious
+     - benches/jitter.py runs .noise on the whole macro at the input offset
+       that puts clk_out at vdd/2, and counts each gain stage with its own
+       devices' generators at its own node, over that node's slope at code
+       (7, 63). out_stage counts its converter at swing (with the mirror) and
+       each inverter at its output.
+     - jitter bench at every corner; the three attempts in the design notes;
+       tests/test_benches.py (noise reading).
+   * - F2
+     - mc_fine_over_coarse divided one sample's fine range by another
+       sample's coarse step, because two decks drew their own mismatch.
+     - serious
+     - The delay bench measures the taps and the fine sweep in one deck on
+       the whole path, so every sample is paired with itself.
+     - delay bench, mc rows at ss_cold with 16 samples.
+   * - F3
+     - The delay bench held each whole-path code 2 ns while the mux tails were
+       still about 1 ps off after a coarse change at ss_cold.
+     - serious
+     - Each coarse code is held 4 ns. A fine code is held 1 ns, or 2 ns where
+       the change opens three or more bank switches (see the design notes).
+     - delay bench at every corner; tests/test_benches.py (schedule).
+   * - F4
+     - The start-up bench took its band around vbn's own final value and
+       clamped the figure at 0, so it could not fail on a wrong final state.
+     - serious
+     - An op at full supply gives the closed loop's operating point, the band
+       is 2 % around it, and the run fails when vbn ends outside the band.
+     - startup bench at every corner.
+   * - F5
+     - At ss, compares of 1 ps or less settled about 520 ps after the later
+       edge, at ctrl_clk's rising edge, so the synchroniser could take the
+       previous compare.
+     - serious
+     - The window is 8 cycles (148 cycles in all). ctrl_clk is delayed by two
+       more kit inverters after ref_clk's inverter (about 85 ps at tt and
+       140 ps at ss_cold), so every compare of 0.2 ps or more settles at
+       least 100 ps before the synchroniser samples.
+     - arbiter bench at every corner (early read from 100 ps before ctrl_clk
+       rises); RTL smoke test (vote with late compares); search rows.
+   * - F6
+     - At the ff crossing with 1.08 V and 85 C the fine range was 1.285 times
+       the largest coarse step.
+     - serious
+     - The new out_stage depends far less on the fine edge's rate, so the
+       ratio falls much less from tt to that crossing, and the unit grew to
+       1.35 um to keep the drawn bank's range. The crossing is a row of the
+       project's configuration (fine_over_coarse_ff_hot_low).
+     - delay bench at ff_cold with 1.08 V and 85 C.
+   * - F7
+     - The datasheet said the two output stages' delays cancel in the
+       comparison, but they see different input edges.
+     - moderate
+     - The datasheet states that the search aligns clk_out and ref_clk at the
+       arbiter, and that every residual is stated there.
+     - datasheet, Operation.
+   * - F8
+     - The arbiter's schematic and its 403-line bench were written by Python
+       generators.
+     - moderate
+     - xschem/arbiter.sch is drawn by hand, benches/arbiter.sp is a plain
+       deck that steps the skew with alterparam, and the generators are
+       removed. The netlist is the first cut's device for device.
+     - arbiter bench at every corner.
+   * - F9
+     - benches/delay.py and benches/jitter.py repeated the macro's fixture.
+     - minor
+     - sources.macro writes it once for both.
+     - delay and jitter benches.
+   * - V1
+     - A 12 to 13 ps step at 0.85 mA needs a gain under 1.
+     - serious
+     - The line runs at 0.8 mA with 12u pairs, which keeps a gain of about
+       1.2 and a step of about 21 ps. A cross-coupled cell was tried and gave
+       a longer step and more jitter (design notes).
+     - delay bench coarse sweep at every corner; delay_cell cell bench.
+   * - V2
+     - A fine range of 1.5 to 1.7 coarse steps at tt falls under 1.3 at the
+       ff 1.08 V 85 C crossing, and 0.69 R dC cannot size the bank.
+     - serious
+     - The bank is sized from the steps measured at clk_out on the drawn,
+       extracted block. The ratio is about 1.7 at tt, not the plan's 1.85,
+       because a wider range would push the largest step at ss_hot past
+       1.0 ps, and the crossing keeps its margin with the new out_stage.
+     - delay bench fine_over_coarse at every corner and at the crossing row;
+       mc_fine_over_coarse.
+   * - V3
+     - out_stage was carried at 50 fs at 0.5 mA.
+     - serious
+     - out_stage was rebuilt and measured per gain stage: about 210 fs at tt
+       and 280 fs at ss_hot at 0.99 mA, so the jitter row stays open.
+     - jitter bench at every corner; out_stage cell benches.
+   * - V4
+     - More current in the same devices would take the tail headroom at ss_hot
+       to about 36 mV.
+     - serious
+     - Every line pair and tail was widened with its current.
+     - tail_headroom row at every corner.
+   * - V5
+     - mux_bias at 0.1 mA would leave vbm unsettled in the window.
+     - serious
+     - mux_bias runs at 0.3 mA (0.1 mA reference and six diode units).
+     - search rows at every corner; power_analog.
+   * - V6
+     - The logic bench's 4 ps offsets exceed the tolerance (63 s - t_c)/2.
+     - moderate
+     - The logic bench is not built yet; its offsets will follow each
+       parameter set's tolerance.
+     - logic bench, pending.
+   * - V7
+     - Without the t7 dummy the total range at ff_cold came to about 84 ps.
+     - moderate
+     - t7 keeps a delay_cell input as load with its tail off.
+     - delay bench total_range at ff_cold.
+   * - V8
+     - A near-17 ps step fixes R x C_bank, so the fine edge stays near
+       3 mV/ps whatever the fine buffer's current.
+     - serious
+     - The fine buffer keeps 0.9 mA, and its edge at code 63 is about 2.6 to
+       2.8 mV/ps at tt, as predicted.
+     - jitter bench slope figures.
+   * - V9
+     - Neither budget case meets 150 fs at ss_hot.
+     - serious
+     - Three attempts are recorded in the design notes. The best is about
+       310 fs at tt and 400 fs at ss_hot (schematic fine buffer), and the
+       row stays open.
+     - jitter bench at every corner.
+   * - V10
+     - out_stage's first stage needs 1.4 to 2 mA for 50 to 60 fs.
+     - serious
+     - out_stage's converter takes 0.8 mA, which the power row allows, and
+       gives about 160 to 190 fs on its own.
+     - out_stage cell benches; power_analog.
+   * - V11
+     - The line's slope falls from tap to tap, so s grows along the line.
+     - serious
+     - The slope is measured at every tap and mux output by the jitter bench
+       (11 mV/ps at t0 down to 4.6 mV/ps after the last mux at tt). No cell
+       that held it within 16 mW was found.
+     - jitter bench slope figures.
+   * - V12
+     - A cross-coupled cell raises F and loses slew.
+     - serious
+     - The cross-coupled cell was tried at equal current and rejected,
+       because its per-stage jitter rose from about 60 fs to over 100 fs.
+     - design notes, Jitter attempts (exploration deck, not a project bench).
