@@ -11,7 +11,7 @@ import spicerun
 
 # Reference arrival after the clock at the inputs, the same at every corner
 # The datasheet states this nominal arrival; the bench moves it 30 ps each way.
-NOMINAL_ARRIVAL_PS = 195.0
+NOMINAL_ARRIVAL_PS = 255.0
 SHIFT_PS = 30.0
 # Controller clock-to-output delay, an estimate of its slow corner until the flow gives one
 OUTPUT_DELAY_PS = 400.0

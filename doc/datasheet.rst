@@ -68,7 +68,7 @@ cancel. Their difference is part of the insertion delay that sets the window
 of reference arrivals, and every residual in this datasheet is the skew
 between clk_out and ref_clk at the arbiter after trim.
 
-The reference edge must reach ref_in 195 ps after clk_in's edge
+The reference edge must reach ref_in 255 ps after clk_in's edge
 (crossing to crossing), within the 30 ps either way that the search is
 specified for. The window of arrivals that each corner can align is listed
 under Characteristics.

@@ -27,16 +27,16 @@ def main():
     figure, (fine_axes, coarse_axes) = plt.subplots(1, 2, figsize=(9, 3.6))
     for corner in CORNERS:
         print(f"reading {corner}")
-        fine = delays(runs / corner / "fine_path.log", 64)
-        taps = delays(runs / corner / "whole_path.log", 8)
+        whole = delays(runs / corner / "whole_path.log", 71)
+        taps, fine = whole[:8], whole[7:]
         fine_axes.plot(range(64), [value - fine[0] for value in fine], label=corner)
         coarse_axes.plot(range(8), [value - taps[0] for value in taps], marker="o", label=corner)
-    fine_axes.set(xlabel="fine code (coarse 3)", ylabel="delay added (ps)", title="Fine sweep")
+    fine_axes.set(xlabel="fine code (coarse 7)", ylabel="delay added (ps)", title="Fine sweep")
     coarse_axes.set(xlabel="coarse code (fine 0)", ylabel="delay added (ps)", title="Coarse taps")
     for axes in (fine_axes, coarse_axes):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, "schematic, delay bench of signoff/skew_trim.toml; made by scripts/plot_delay.py",
+    figure.text(0.01, 0.01, "extracted fine_delay, schematic line; delay bench of signoff/skew_trim.toml; made by scripts/plot_delay.py",
                 fontsize=7, color="gray")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=90)
