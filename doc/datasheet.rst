@@ -8,10 +8,10 @@ code[5:0] sets a binary bank of switched MIM capacitors on a fine CML buffer.
 An on-chip search sets the code so that the delayed edge lines up with a
 reference edge from the other channel of the ADC.
 
-Every figure here comes from schematic simulation in ngspice with the kit's
-corner models, estimated wire loads and junction areas, in the benches of
-``signoff/skew_trim.toml``. The fine buffer is not drawn yet, so no figure is
-from an extracted layout.
+Every figure here comes from simulation in ngspice with the kit's corner
+models, in the benches of ``signoff/skew_trim.toml``: the fine buffer is its
+C-only extraction from the drawn layout, and every other block is a schematic
+with estimated wire loads and junction areas.
 
 Ports
 -----
@@ -26,7 +26,7 @@ ref_in_p/n      in        reference edge from the other channel, CML
 iref            in        50 uA reference current, sunk by the macro
 clk_out         out       trimmed sample clock, CMOS
 ref_clk         out       reference edge after its own out_stage, CMOS
-ctrl_clk        out       controller clock, the inverse of ref_clk
+ctrl_clk        out       controller clock, ref_clk inverted and delayed
 early           out       arbiter decision, high when clk_out rose first
 code[8:0]       in        delay code, CMOS, from the controller
 swap            in        crosses the arbiter's inputs, CMOS
@@ -81,8 +81,8 @@ To trim the channel in production:
 1. Hold rst_n low for at least two ctrl_clk cycles with clk_in and ref_in
    running, then release it.
 2. Raise start for at least three ctrl_clk cycles.
-3. Wait for done. A search takes 131 ctrl_clk cycles from the first clock
-   edge after start rises, so 135 cycles (135 ns at 1 GHz) is a safe wait.
+3. Wait for done. A search takes 148 ctrl_clk cycles from the first clock
+   edge after start rises, so 152 cycles (152 ns at 1 GHz) is a safe wait.
 4. Read code[8:0] and saturated. A set saturated flag means that the
    reference lies at an end of the range, and the code should be rejected.
 5. Store the code.
@@ -98,36 +98,50 @@ twice (arbiter inputs straight, then swapped) and keeping a bit only when both
 compares call the main edge early. Two fine passes follow with the coarse code
 kept, the first straight and the second swapped, and the final fine code is
 the rounded mean of the two, which cancels the arbiter's own offset. Each
-compare window discards the first arbiter decision after a code change and
-takes the majority of the next three.
+compare window lasts eight cycles and takes the majority of the compares 2.5,
+3.5 and 4.5 ns after the code change. ctrl_clk is ref_clk inverted and
+delayed by three kit inverters (about 85 ps more than one inverter at tt and
+140 ps at ss_cold), so every compare of 0.2 ps or more has settled at least
+100 ps before the synchroniser samples it.
 
 Characteristics
 ---------------
 
 .. image:: delay.png
-   :alt: Fine sweep and coarse taps at every corner (schematic)
+   :alt: Fine sweep and coarse taps at every corner (extracted fine buffer)
 
-All figures come from the clean-clone run of ``.ci/run`` on commit d384bd2 (schematic), the run that the README's results table names.
+All figures come from the clean-clone run of ``.ci/run`` on commit bb4b1ed,
+the run that the README's results table names, with the fine buffer
+extracted from its layout and every other block a schematic.
 
 ============================================ ========== ========== ========== ==========
 Characteristic                               tt         ss_cold    ss_hot     ff_cold
 ============================================ ========== ========== ========== ==========
-delay clk_in to clk_out at code (0, 0)       327.7 ps   381.8 ps   399.0 ps   290.0 ps
-delay ref_in to ref_clk                      220.6 ps   270.9 ps   275.0 ps   191.0 ps
-largest coarse step                          21.3 ps    22.7 ps    25.1 ps    20.7 ps
-fine step, smallest to largest (ps)          0.54-0.68  0.60-0.71  0.65-0.79  0.44-0.56
-fine range                                   35.6 ps    39.9 ps    42.4 ps    30.1 ps
-total range                                  177.5 ps   186.2 ps   194.5 ps   167.8 ps
-ref_in arrival that can be aligned (ps)      107-285    111-297    124-319    99-267
-residual after trim, reference -30/+30 ps    0.40/0.38  0.36/0.42  0.48/0.57  0.25/0.38
-search length, start to done                 131        130        130        131
-power during the search                      13.5 mW    11.6 mW    11.6 mW    15.5 mW
-jitter at code (7, 63), estimate from .noise 539 fs     475 fs     784 fs     503 fs
-arbiter offset                               -0.025 ps  -0.015 ps  -0.005 ps  -0.025 ps
-replica-bias loop phase margin               80.4 deg   77.8 deg   81.3 deg   77.7 deg
+delay clk_in to clk_out at code (0, 0)       277.5 ps   342.0 ps   361.8 ps   223.3 ps
+delay ref_in to ref_clk                      107.9 ps   152.0 ps   153.7 ps   80.3 ps
+largest coarse step                          20.5 ps    21.0 ps    21.9 ps    19.9 ps
+fine step, smallest to largest (ps)          0.52-0.73  0.70-1.00  0.73-1.14  0.36-0.49
+fine range                                   37.1 ps    50.2 ps    52.5 ps    25.5 ps
+fine range over largest coarse step          1.81       2.39       2.40       1.28
+total range                                  176.0 ps   191.3 ps   198.6 ps   159.3 ps
+ref_in arrival that can be aligned (ps)      170-346    190-381    208-407    143-302
+residual after trim, reference -30/+30 ps    0.70/0.55  0.82/0.29  0.15/0.35  0.44/0.45
+search length, start to done                 148        148        148        149
+power during the search                      14.9 mW    12.9 mW    12.8 mW    17.1 mW
+jitter at code (7, 63), estimate from .noise 347 fs     315 fs     448 fs     317 fs
+arbiter offset                               0 ps       0 ps       0 ps       0 ps
+replica-bias phase margin                    80.0 deg   79.1 deg   82.2 deg   79.1 deg
 ============================================ ========== ========== ========== ==========
 
-The power excludes the controller, whose figure will come from the place-and-route flow.
-The jitter estimate misses its 150 fs limit at every corner, and the arbiter decides
-compares of 1 ps and less late at the slow corners (see the design notes and the open
-items). Both are open.
+The arrival window common to every corner is 208 to 302 ps, which holds the
+nominal 255 ps and 30 ps either way. The power excludes the controller, whose
+figure will come from the place-and-route flow; the specification states
+power at typical only. The arbiter offset is below the bench's resolution of
+1/64 ps at every corner.
+
+The jitter estimate misses its 150 fs limit at every corner. At tt the line's
+eleven stages give 36 to 84 fs each (212 fs together), the fine buffer 102 fs,
+and out_stage 239, 85 and 26 fs in its converter and two inverters. The
+largest fine step misses 1.0 ps at ss_hot, and the fine range misses 1.3
+coarse steps at ff_cold, because out_stage's delay grows as its input edge
+slows. All three are open; see the design notes.

@@ -253,11 +253,12 @@ root sum of squares                 169 fs            200 fs
 ==================================  ================  ================
 
 The stage misses the plan's 60 ps, and its delay still grows by about 24 ps
-at tt from a 7.2 to a 2.8 mV/ps input edge, because the converter is linear
-over that range and its crossing is set by the mirror's slower half. The
-fine steps hold at every corner with it (the delay bench's figures are in the
-README). The converter tail is in saturation at the crossing at tt and
-ss_hot, but it keeps only 29 mV of Vds - Vdsat at ss_hot, and it falls into triode
+at tt (38 ps at ss_hot) from a 7.2 to a 2.8 mV/ps input edge. The chain trips
+11 mV (tt) and 31 mV (ss_hot) of input away from balance, which explains part
+of it; the rest was not isolated, and resizing the first inverter (in an
+exploration deck) did not move the trip offset. That dependence is what keeps the largest fine step and
+fine_over_coarse from being met together on the drawn bank (see below). The
+converter tail is in saturation at the crossing at tt and ss_hot, but it keeps only 29 mV of Vds - Vdsat at ss_hot, and it falls into triode
 away from the crossing when swing is pulled low, which does not move the
 edge. The project's tail_headroom row covers the CML tails of the line and
 the fine buffer, not this converter.
@@ -292,7 +293,11 @@ out_stage, all gain stages           596 / 782    210 / 280    211 / 285
 total                                649 / 839    310 / 398    312 / 403
 ===================================  ===========  ===========  ===========
 
-Attempt 2 is kept. The rest of the line now dominates: its eleven stages come
+Attempt 2 is kept. The drawn bank then needed 1.4 um units to keep its range
+(see below), which slows the fine edge at code 63 to 2.1 mV/ps at tt. With
+the extracted fine buffer the CI run named in the README gave 347 fs at tt
+and 448 fs at ss_hot: the fine buffer 102 and 152 fs and out_stage's converter
+239 and 310 fs, the line as in attempt 2. The line now dominates: its eleven stages come
 to 212 fs at tt and 253 fs at ss_hot, with out_stage and the fine buffer
 removed entirely. Each stage's noise is close to its load's kT/C with an
 excess factor near 2, and its jitter grows along the line because the edge
@@ -310,7 +315,7 @@ which needs the edge held near 11 mV/ps at every tap and mux output, and
 out_stage and the fine buffer would together have to stay under about 80 fs.
 At a 0.3 V swing that takes roughly twice the line's current and three to
 four times the converter's, far beyond the 16 mW limit (the macro draws
-about 15 mW now). The row stays open with the figures of attempt 2.
+about 15 mW at tt now). The row stays open.
 
 Line widened with its current
 -----------------------------
@@ -373,15 +378,15 @@ Drawn bank sized between two rows
 
 On the extracted bank the fine range changes much more over the corners than
 the coarse step does. With 1.4 um units the delay bench (whole path,
-extracted fine buffer) read:
+extracted fine buffer, the CI run named in the README) read:
 
 ==========================  ===========  ===========  ===========  ===========
 Figure                      ff_cold      tt           ss_cold      ss_hot
 ==========================  ===========  ===========  ===========  ===========
-fine range                  25.5 ps      see README   50.2 ps      52.5 ps
-largest coarse step         19.9 ps                   21.0 ps      21.9 ps
-fine_over_coarse            1.28                      2.39         2.40
-largest fine step           0.49 ps                   1.00 ps      1.14 ps
+fine range                  25.5 ps      37.1 ps      50.2 ps      52.5 ps
+largest coarse step         19.9 ps      20.5 ps      21.0 ps      21.9 ps
+fine_over_coarse            1.28         1.81         2.39         2.40
+largest fine step           0.49 ps      0.73 ps      1.00 ps      1.14 ps
 ==========================  ===========  ===========  ===========  ===========
 
 The range at ss_hot is 2.1 times that at ff_cold. R x C of the bank accounts

@@ -174,11 +174,11 @@ the README's results table.
      - At the ff crossing with 1.08 V and 85 C the fine range was 1.285 times
        the largest coarse step.
      - serious
-     - The new out_stage depends far less on the fine edge's rate, so the
-       ratio falls much less from tt to that crossing, and the unit grew to
-       1.35 um to keep the drawn bank's range. The crossing is a row of the
-       project's configuration (fine_over_coarse_ff_hot_low).
-     - delay bench at ff_cold with 1.08 V and 85 C.
+     - The drawn unit grew to 1.4 um, and the crossing now reads 1.45. It is
+       a row of the project's configuration (fine_over_coarse_ff_hot_low).
+       The ratio is lowest at ff_cold now (1.28, open), because out_stage's
+       delay still grows with a slower input edge (design notes).
+     - delay bench at ff_cold with 1.08 V and 85 C, and at ff_cold.
    * - F7
      - The datasheet said the two output stages' delays cancel in the
        comparison, but they see different input edges.
@@ -211,16 +211,19 @@ the README's results table.
        ff 1.08 V 85 C crossing, and 0.69 R dC cannot size the bank.
      - serious
      - The bank is sized from the steps measured at clk_out on the drawn,
-       extracted block. The ratio is about 1.7 at tt, not the plan's 1.85,
-       because a wider range would push the largest step at ss_hot past
-       1.0 ps, and the crossing keeps its margin with the new out_stage.
+       extracted block. The ratio is 1.81 at tt and 1.45 at the crossing,
+       but 1.28 at ff_cold, and the largest step is 1.14 ps at ss_hot: with
+       this out_stage no unit size meets both rows (design notes). Both are
+       open.
      - delay bench fine_over_coarse at every corner and at the crossing row;
        mc_fine_over_coarse.
    * - V3
      - out_stage was carried at 50 fs at 0.5 mA.
      - serious
      - out_stage was rebuilt and measured per gain stage: about 210 fs at tt
-       and 280 fs at ss_hot at 0.99 mA, so the jitter row stays open.
+       and 280 fs at ss_hot at 0.99 mA with the schematic bank, and 250 and
+       330 fs behind the drawn bank's slower edge, so the jitter row stays
+       open.
      - jitter bench at every corner; out_stage cell benches.
    * - V4
      - More current in the same devices would take the tail headroom at ss_hot
@@ -248,15 +251,15 @@ the README's results table.
      - A near-17 ps step fixes R x C_bank, so the fine edge stays near
        3 mV/ps whatever the fine buffer's current.
      - serious
-     - The fine buffer keeps 0.9 mA, and its edge at code 63 is about 2.6 to
-       2.8 mV/ps at tt, as predicted.
+     - The fine buffer keeps 0.9 mA, and its edge at code 63 is about 2.1
+       mV/ps at tt with the drawn bank, a little under the prediction.
      - jitter bench slope figures.
    * - V9
      - Neither budget case meets 150 fs at ss_hot.
      - serious
      - Three attempts are recorded in the design notes. The best is about
-       310 fs at tt and 400 fs at ss_hot (schematic fine buffer), and the
-       row stays open.
+       310 fs at tt and 400 fs at ss_hot with the schematic bank, and 347 and
+       448 fs with the drawn one, and the row stays open.
      - jitter bench at every corner.
    * - V10
      - out_stage's first stage needs 1.4 to 2 mA for 50 to 60 fs.
