@@ -59,7 +59,7 @@ That run of `.ci/run` took 52 minutes on 8 cores, with 325.5 minutes of user and
 | KLayout with the kit's PCells (`$PYTHON_EXE`, default /opt/eda/bin/python3) | draws fine_delay (`make layout`) |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | Icarus Verilog 13 | the controller, in its smoke test and inside ngspice |
-| Python 3 with pytest | bench scripts and their tests |
+| Python 3 with pytest (and matplotlib for the plot script) | bench scripts and their tests |
 | IHP SG13G2 under `PDK_ROOT` | devices, corners and standard cells |
 
 `make` netlists the cells and runs the trim search at typical (two searches of about 15 minutes each). `make layout` draws fine_delay into build/gds/. `make check` runs the own tests, draws the layout, and then runs `signoff run` on every configuration in `signoff/`, and prints the open items. `scripts/crossings` runs every cell bench at the crossings. `.ci/run` installs what is missing and calls `make check`. While you design, `signoff sim signoff/skew_trim.toml BENCH --corner tt --samples 0` runs one bench, and `scripts/dev_sim CORNER DECK` runs a cell bench from `benches/cells/`.
