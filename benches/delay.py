@@ -49,15 +49,18 @@ def schedule():
     codes = [tap << 6 for tap in range(8)] + [(FINE_TAP << 6) | fine for fine in range(1, 64)]
     changes, edges = [(0.0, codes[0])], [FIRST_EDGE_NS]
     for before, code in zip(codes, codes[1:]):
-        if code & 63 == 0:
-            hold = COARSE_HOLD_NS
-        elif opened_units(before, code) >= OPENED_UNITS:
-            hold = OPENED_HOLD_NS
-        else:
-            hold = FINE_HOLD_NS
         changes.append((edges[-1] + 0.5, code))
-        edges.append(edges[-1] + hold)
+        edges.append(edges[-1] + hold_ns(before, code))
     return codes, changes, edges
+
+
+def hold_ns(before, code):
+    """How long a code is held after the one before it."""
+    if code & 63 == 0:
+        return COARSE_HOLD_NS
+    if opened_units(before, code) >= OPENED_UNITS:
+        return OPENED_HOLD_NS
+    return FINE_HOLD_NS
 
 
 def opened_units(before, after):

@@ -16,45 +16,26 @@ CODES = 64
 OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
 
 
-def edges_ns():
-    """Start of the rising input edge that measures each code; holds follow the delay bench's rule."""
-    edges = [FIRST_EDGE_NS]
+def schedule():
+    """Each code's change and the start of the rising input edge that measures it, in ns.
+
+    Holds follow the delay bench's rule, and a code changes half a cycle after the last code's edge.
+    """
+    edges, changes = [FIRST_EDGE_NS], [(0.0, 0)]
     for code in range(1, CODES):
-        opened = delay.opened_units(code - 1, code) >= delay.OPENED_UNITS
-        edges.append(edges[-1] + (delay.OPENED_HOLD_NS if opened else delay.FINE_HOLD_NS))
-    return edges
+        changes.append((edges[-1] + 0.5, code))
+        edges.append(edges[-1] + delay.hold_ns(code - 1, code))
+    return changes, edges
 
 
-def code_lines(edges):
-    """One PWL source a fine bit, each code set half a cycle after the last code's edge, then the macro's kit buffer."""
-    lines = []
-    for bit in range(6):
-        points, level = ["0 0"], 0
-        for code in range(1, CODES):
-            value = (code >> bit) & 1
-            if value != level:
-                start = edges[code - 1] + 0.5
-                points.append(f"{start:.4f}n {{{level}*vdd}} {start + 0.05:.4f}n {{{value}*vdd}}")
-                level = value
-        lines.append(f"vcode{bit} code{bit} 0 pwl({' '.join(points)})")
-        lines.append(f"xbuffer{bit} f{bit} code{bit} vdd 0 sg13g2_buf_16")
-    return "\n".join(lines)
-
-
-def delay_measures(edges):
-    """Delay from the input's crossing to clk_out's at each code, as trig/targ measures.
-
-    ngspice prints six digits, so two edge times at 100 ns would lose the femtoseconds that a step needs."""
-    lines = []
-    for code, edge in enumerate(edges):
-        window = edge - 0.2
-        lines.append(f".meas tran delay{code} trig v(in_p) val={{vdd-0.15}} rise=1 td={window:.3f}n"
-                     f" targ v(clk_out) val={{vdd/2}} rise=1 td={window:.3f}n")
-    return "\n".join(lines)
+def code_lines(changes):
+    """One PWL source a fine bit, then the macro's kit buffer."""
+    buffers = "\n".join(f"xbuffer{bit} f{bit} code{bit} vdd 0 sg13g2_buf_16" for bit in range(6))
+    return f"{sources.pwl_bits('code', 'code', 6, changes)}\n{buffers}"
 
 
 def bench():
-    edges = edges_ns()
+    changes, edges = schedule()
     stop = edges[-1] + 0.8
     return f"""
 {OPTIONS}
@@ -71,7 +52,7 @@ vidle idle_p 0 {{vdd}}
 ridle idle_p idle_n 1
 xsel_a sel_a vdd vdd 0 sg13g2_buf_1
 xsel_b sel_b 0 vdd 0 sg13g2_buf_1
-{code_lines(edges)}
+{code_lines(changes)}
 xdut mux_p mux_n fine_p fine_n f5 f4 f3 f2 f1 f0 vbn vdd 0 fine_delay
 xout fine_p fine_n clk_out vbn vdd 0 out_stage
 xarb clk_out ref_clk 0 vdd early vdd 0 arbiter
@@ -81,7 +62,7 @@ xref_inv ref_clk ref_src vdd 0 sg13g2_inv_2
 vref ref_src 0 pulse(0 {{vdd}} 1.55n 50p 50p 0.45n 1n)
 .save v(in_p) v(clk_out)
 .tran 5p {stop:.1f}n
-{delay_measures(edges)}
+{delay.edge_measures(edges, "clk_out")}
 """
 
 
