@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+KIT_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 CELLS := input_buffer delay_cell mux2 mux_bias fine_delay out_stage arbiter replica_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
@@ -28,7 +29,8 @@ test: test-rtl test-python
 
 test-rtl:
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/ctrl_smoke.vvp rtl/skew_trim_ctrl.sv tests/rtl/ctrl_smoke_tb.sv
+	iverilog -g2012 -Wall -s ctrl_smoke_tb -o build/rtl/ctrl_smoke.vvp rtl/skew_trim_ctrl.sv tests/rtl/ctrl_smoke_tb.sv \
+		-l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v
 	vvp -n build/rtl/ctrl_smoke.vvp | tee build/rtl/ctrl_smoke.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/rtl/ctrl_smoke.log
 

@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 
+import logic
 import measure
 import sources
 import spicerun
@@ -27,9 +28,9 @@ PROGRESS = r"^search: "
 
 def compile_controller(folder):
     program = folder / "ctrl.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(spicerun.ROOT / "rtl/skew_trim_ctrl.sv"),
-                           str(spicerun.ROOT / "rtl/skew_trim_ctrl_cosim.sv")], stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
+    files, libraries = logic.sources()
+    done = subprocess.run(["iverilog", "-g2012", "-s", "skew_trim_ctrl_cosim", "-o", str(program), *files, *libraries],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if done.returncode != 0:
         raise spicerun.SimulationError(f"iverilog failed: {done.stdout.strip()}")
     return program

@@ -21,4 +21,8 @@ module skew_trim_ctrl_cosim (
         .saturated(from_logic[12])
     );
 
+    // Report each code as the search tries it
+    always @(from_logic[9:0])
+        $display("search: %0t ps, code %0d/%0d, swap %b", $time, from_logic[8:6], from_logic[5:0], from_logic[9]);
+
 endmodule

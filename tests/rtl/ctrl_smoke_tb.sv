@@ -26,6 +26,9 @@ module ctrl_smoke_tb;
     real reference_fs;
     real offset_fs;
     bit  late_arbiter = 1'b0;
+    int  stuck = -1;
+    int  edges = 0;
+    int  launched;
     logic [8:0] seen_code;
     logic       seen_swap;
     time        changed_at;
@@ -38,6 +41,7 @@ module ctrl_smoke_tb;
     endfunction
 
     always #(PERIOD / 2) clk = ~clk;
+    always @(posedge clk) edges++;
 
     // Apply the controller's outputs after its clock-to-output delay
     always @(code or swap) begin
@@ -61,7 +65,9 @@ module ctrl_smoke_tb;
         age = $time - changed_at;
         if (late_arbiter) #520;
         else #10;
-        if (age < 1500 || age == 3500 || (age > 4500 && age < 8 * PERIOD))
+        if (stuck >= 0)
+            early <= stuck[0];
+        else if (age < 1500 || age == 3500 || (age > 4500 && age < 8 * PERIOD))
             early <= ~true_early();
         else if (age == 1500 && !late_arbiter)
             early <= ~true_early();
@@ -114,6 +120,75 @@ module ctrl_smoke_tb;
         repeat (4) @(posedge clk);
     endtask
 
+    // Start a search and wait for busy
+    task automatic launch(input real target_fs);
+        reference_fs = target_fs;
+        offset_fs = 0.0;
+        @(posedge clk) #100 start = 1'b1;
+        launched = edges;
+        wait (busy);
+        @(posedge clk) #100 start = 1'b0;
+    endtask
+
+    // Count the edges from start up to the one that sets done
+    task automatic finish(output int cycles);
+        while (!done && edges - launched < 400) begin
+            @(posedge clk);
+            #1;
+        end
+        cycles = edges - launched;
+    endtask
+
+    // Search with no reference edge, early stuck at one level
+    task automatic stuck_search(input int level);
+        int cycles;
+        stuck = level;
+        launch(50000.0);
+        finish(cycles);
+        check("stuck", saturated && done && cycles == SEARCH_CYCLES,
+              $sformatf("early stuck at %0d: saturated %b, code %0d/%0d, %0d cycles", level, saturated, code[8:6], code[5:0], cycles));
+        stuck = -1;
+        repeat (4) @(posedge clk);
+    endtask
+
+    // Raise start and load again while a search runs
+    task automatic disturbed_search(input real target_fs);
+        int cycles;
+        real residual_fs;
+        logic [8:0] result;
+        launch(target_fs);
+        repeat (40) @(posedge clk);
+        #300 start = 1'b1;
+        repeat (20) @(posedge clk);
+        #200 code_in = 9'h155;
+        load = 1'b1;
+        repeat (6) @(posedge clk);
+        #100 load = 1'b0;
+        code_in = 9'h000;
+        repeat (20) @(posedge clk);
+        #400 start = 1'b0;
+        finish(cycles);
+        result = code;
+        residual_fs = main_delay(code) - target_fs;
+        if (residual_fs < 0) residual_fs = -residual_fs;
+        check("disturbed", residual_fs <= 1000.0 && cycles == SEARCH_CYCLES,
+              $sformatf("residual %0.2f ps after %0d cycles with start and load raised while busy", residual_fs / 1000.0, cycles));
+        repeat (20) @(posedge clk);
+        check("ignored", !busy && done && code == result, "start or load raised while busy acted after the search");
+    endtask
+
+    // Reset in the middle of a search
+    task automatic reset_search(input real target_fs);
+        launch(target_fs);
+        repeat (70) @(posedge clk);
+        #250 rst_n = 1'b0;
+        #10;
+        check("mid reset", code == 9'd0 && !swap && !busy && !done && !saturated, "outputs not cleared by reset during a search");
+        #1700 rst_n = 1'b1;
+        repeat (20) @(posedge clk);
+        check("after reset", code == 9'd0 && !busy && !done && !saturated, "controller not idle after reset");
+    endtask
+
     initial begin
         // Check reset
         #2300;
@@ -139,6 +214,15 @@ module ctrl_smoke_tb;
             end
         end
         late_arbiter = 1'b0;
+
+        // Saturate with no reference edge
+        stuck_search(0);
+        stuck_search(1);
+
+        // Disturb and reset searches
+        disturbed_search(tap_fs[3] + 7300.0);
+        reset_search(tap_fs[5] + 3100.0);
+        search(tap_fs[5] + 3100.0, 0.0);
 
         // Load with code_in skewed around the load edge, at several phases
         for (int phase = 0; phase < 1000; phase += 125) begin
