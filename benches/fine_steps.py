@@ -55,9 +55,7 @@ xsel_b sel_b 0 vdd 0 sg13g2_buf_1
 {code_lines(changes)}
 xdut mux_p mux_n fine_p fine_n f5 f4 f3 f2 f1 f0 vbn vdd 0 fine_delay
 xout fine_p fine_n clk_out vbn vdd 0 out_stage
-xarb clk_out ref_clk 0 vdd early vdd 0 arbiter
-xload clk_load clk_out vdd 0 sg13g2_inv_2
-xwire clk_load 0 cparasitic c=10f
+{sources.clk_out_load()}
 xref_inv ref_clk ref_src vdd 0 sg13g2_inv_2
 vref ref_src 0 pulse(0 {{vdd}} 1.55n 50p 50p 0.45n 1n)
 .save v(in_p) v(clk_out)

@@ -86,10 +86,7 @@ xin in_p in_n t0_p t0_n vbn vdd 0 input_buffer
 xcoarse t0_p t0_n coarse_p coarse_n c2 c1 c0 vbn vbm vdd 0 coarse_delay
 xfine coarse_p coarse_n fine_p fine_n f5 f4 f3 f2 f1 f0 vbn vdd 0 fine_delay
 xout fine_p fine_n clk_out vbn vdd 0 out_stage
-xarb clk_out ref_clk 0 vdd early vdd 0 arbiter
-xload clk_load clk_out vdd 0 sg13g2_inv_2
-xwire clk_load 0 cparasitic c=10f
-xdummy clk_dummy clk_load vdd 0 sg13g2_inv_1
+{sources.clk_out_load()}
 {sources.cml_clock("ref", "ref_p", "ref_n", REFERENCE_DELAY_NS)}
 xref ref_p ref_n ref_clk vbn vdd 0 out_stage
 xctrl_clk clk_early ref_clk vdd 0 sg13g2_inv_2

@@ -429,3 +429,26 @@ the whole macro at five codes that no fit uses. Three fits were tried at tt
   edge came, and the inverter put it 300 ps early against the macro's 100 ps.
   The main-path run now carries the macro's own reference path, and the
   largest difference at tt is 0.53 ps.
+
+Saturated set on trims above a coarse tap
+-----------------------------------------
+
+The first rebuilt controller set saturated whenever a fine pass ended at fine
+code 0. Just above a coarse tap one of the two passes does exactly that while
+the mean of both trims, so the logic bench flagged 14 good trims in every
+parameter set (cases tapN_above, offset_*_above and offset_half_neg_5). Fine
+code 0 is a real end only at coarse code 0, because anywhere else the tap below
+covers a shorter delay. The saturation compare now fires when
+a pass ends at fine code 63, or at fine code 0 with coarse code 0, and the
+logic bench's saturated misses are gone (python3 benches/logic.py,
+2026-12-22). The same run shows the no-reference cases still end saturated.
+
+Reset released without a clock edge
+-----------------------------------
+
+rst_n cleared and released every register directly, so a release close to a
+ctrl_clk edge could leave some registers in reset for one more cycle than
+others. rst_n now clears a two-flop synchroniser at once, and the synchroniser
+releases the rest two edges later. A start held high through the release is
+seen two cycles later than before, so that case of the logic bench takes 150
+cycles against 148 for every other search.

@@ -37,7 +37,8 @@ the README's results table.
        vote registered at cycle 7, next change at cycle 8 (see F5).
      - search rows cycles_early and cycles_late; RTL smoke test, which checks
        148 cycles from start to done; logic bench over the model (148 cycles
-       on every parameter set, with start at twelve phases of ctrl_clk).
+       on every parameter set, with start at twelve phases of ctrl_clk, and
+       150 where start is held high through the reset synchroniser's release).
    * - R3
      - The jitter budget gave each CML stage less than its own load's kT/C
        noise.

@@ -22,7 +22,10 @@ module skew_trim_ctrl_cosim (
     );
 
     // Report each code as the search tries it
-    always @(from_logic[9:0])
+    // ngspice reads this through a pipe, so each line is flushed at once.
+    always @(from_logic[9:0]) begin
         $display("search: %0t ps, code %0d/%0d, swap %b", $time, from_logic[8:6], from_logic[5:0], from_logic[9]);
+        $fflush;
+    end
 
 endmodule
