@@ -1,17 +1,19 @@
 Skew-trim macro datasheet
 =========================
 
-The macro delays a 1 GHz CML sample clock by a programmable amount and returns
-it as a CMOS edge for the ADC's sampling switch. The delay is set by a 9-bit
-code: code[8:6] picks one of eight taps of a coarse line of CML buffers, and
-code[5:0] sets a binary bank of switched MIM capacitors on a fine CML buffer.
-An on-chip search sets the code so that the delayed edge lines up with a
-reference edge from the other channel of the ADC.
+The macro delays one channel's 1 GHz CML sample clock by a programmable amount
+and returns it as a CMOS edge (clk_out) for that channel's sampling switch.
+You set the delay with a 9-bit code. code[8:6] picks one of eight taps of a
+line of seven CML delay cells through a three-level tree of 2:1 CML muxes, and
+code[5:0] switches a binary bank of 63 cap_cmim units of 1.4 x 1.4 um on each
+output of a fine CML buffer. The search controller, skew_trim_ctrl, compares
+clk_out with a reference edge from the other channel in a NAND-latch arbiter
+and finds the code that lines the two up. In production you run the search
+once, store the code, and load it at every power-up.
 
-Every figure here comes from simulation in ngspice with the kit's corner
-models, in the benches of ``signoff/skew_trim.toml``: the fine buffer is its
-C-only extraction from the drawn layout, and every other block is a schematic
-with estimated wire loads and junction areas.
+The macro runs from one supply of 1.08 to 1.32 V at 0 to 85 C and draws a
+50 uA reference current. A replica bias sets every CML tail for a swing of
+0.3 V per side.
 
 Ports
 -----
@@ -21,14 +23,15 @@ Analog macro (``skew_trim``):
 =============== ========= ====================================================
 Port            Direction Description
 =============== ========= ====================================================
-clk_in_p/n      in        sample clock, CML, swing 0.3 V per side below vdd
+clk_in_p/n      in        sample clock, CML, 0.3 V per side below vdd
 ref_in_p/n      in        reference edge from the other channel, CML
 iref            in        50 uA reference current, sunk by the macro
 clk_out         out       trimmed sample clock, CMOS
 ref_clk         out       reference edge after its own out_stage, CMOS
-ctrl_clk        out       controller clock, ref_clk inverted and delayed
+ctrl_clk        out       controller clock, ref_clk inverted and then delayed
+                          by two more kit inverters
 early           out       arbiter decision, high when clk_out rose first
-code[8:0]       in        delay code, CMOS, from the controller
+code8 .. code0  in        delay code, CMOS, from the controller
 swap            in        crosses the arbiter's inputs, CMOS
 vdd, vss        supply    1.08 to 1.32 V
 =============== ========= ====================================================
@@ -39,109 +42,344 @@ Controller (``skew_trim_ctrl``), clocked by ctrl_clk:
 Port            Direction Description
 =============== ========= ====================================================
 clk             in        ctrl_clk
-rst_n           in        asynchronous reset, active low
-start           in        a rising edge starts a search; synchronised inside
-load            in        a rising edge loads code_in; synchronised inside
-code_in[8:0]    in        production code, taken once after load rises
-early           in        arbiter decision; synchronised inside
+rst_n           in        reset, active low, asserted at once and released
+                          through a two-flop synchroniser
+start           in        a rising edge starts a search, synchronised inside
+load            in        a rising edge loads code_in, synchronised inside
+code_in[8:0]    in        stored code, taken once after load rises
+early           in        arbiter decision, synchronised inside
 code[8:0]       out       delay code
 swap            out       arbiter crossbar control
 busy            out       high during a search
-done            out       high from the end of a search to the next start
-saturated       out       a fine pass ended at code 0 or 63
+done            out       high from the end of a search until the next start
+                          or load
+saturated       out       the search ended at an end of the range
 =============== ========= ====================================================
 
-Operation
----------
+Production trim
+---------------
 
-The coarse line has seven delay cells after the input buffer. Every path
-from the input to the fine buffer crosses three muxes, and only the three on
-the selected path conduct, so the supply current does not depend on the code.
-The fine buffer's bank holds 63 units of 1.4 x 1.4 um cap_cmim on each
-output, each behind an NMOS switch to vss.
+Keep clk_in and ref_in running throughout, because ctrl_clk is made from the
+reference edge. To trim a channel:
 
-The search aligns the rising edges of clk_out and ref_clk where they enter
-the arbiter. The two output stages are identical and carry identical loads,
-but they are driven by different edges (the fine buffer's edge on the main
-path, the reference input's own edge on the other), so their delays do not
-cancel. Their difference is part of the insertion delay that sets the window
-of reference arrivals, and every residual in this datasheet is the skew
-between clk_out and ref_clk at the arbiter after trim.
-
-The reference edge must reach ref_in 255 ps after clk_in's edge
-(crossing to crossing), within the 30 ps either way that the search is
-specified for. The window of arrivals that each corner can align is listed
-under Characteristics.
-
-Trim procedure
---------------
-
-To trim the channel in production:
-
-1. Hold rst_n low for at least two ctrl_clk cycles with clk_in and ref_in
-   running, then release it.
-2. Raise start for at least three ctrl_clk cycles.
-3. Wait for done. A search takes 148 ctrl_clk cycles from the first clock
-   edge after start rises, so 152 cycles (152 ns at 1 GHz) is a safe wait.
-4. Read code[8:0] and saturated. A set saturated flag means that the
-   reference lies at an end of the range, and the code should be rejected.
+1. Hold rst_n low for at least two ctrl_clk cycles, then release it.
+2. Wait two ctrl_clk cycles for the reset synchroniser, then raise start and
+   hold it high for at least four cycles. start can stay high until done.
+3. Wait for done. It rises 148 ctrl_clk cycles after start rises.
+4. Read code[8:0] and saturated. Reject the channel if saturated is set,
+   because the reference edge then lies outside the range of the line.
 5. Store the code.
 
-At power-up, drive code_in with the stored code, then raise load and hold it
-high for at least four ctrl_clk cycles. code_in must not change from the
-cycle before load rises until load falls. While busy is high, clk_out can
-carry one shortened pulse after each code change, so the ADC's output is not
-used during a search.
+If start is already high when rst_n is released, the search still starts,
+but only once the reset synchroniser has released, so done rises 150 cycles
+after the release. A tester that does not watch done can wait 160 cycles, the
+specification's limit for a search.
 
-The search runs the coarse bits with the fine code at 0, judging each trial
-twice (arbiter inputs straight, then swapped) and keeping a bit only when both
-compares call the main edge early. Two fine passes follow with the coarse code
-kept, the first straight and the second swapped, and the final fine code is
-the rounded mean of the two, which cancels the arbiter's own offset. Each
-compare window lasts eight cycles and takes the majority of the compares 2.5,
-3.5 and 4.5 ns after the code change. ctrl_clk is ref_clk inverted and
-delayed by three kit inverters (about 85 ps more than one inverter at tt and
-140 ps at ss_cold), so every compare of 0.2 ps or more has settled at least
-100 ps before the synchroniser samples it.
+=========================================  ======  ==================================
+Step                                       Cycles  Source
+=========================================  ======  ==================================
+rst_n low                                  2       procedure
+release to start (reset synchroniser)      2       logic bench (case reset_start_high)
+start to done                              148     search bench and logic bench
+total test time per channel                152     sum of the above, 152 ns at 1 GHz
+=========================================  ======  ==================================
+
+The search bench counted 148 cycles from start to done at every corner, and
+149 at ff_cold with the reference early (clean-clone CI run on commit
+bb4b1ed). It rounds the time from start's rise to done's rise up to whole
+nanoseconds, and that time includes the part of a cycle between start's rise
+and the next ctrl_clk edge.
+The logic bench gave a worst_cycles of 150, which is the reset case above,
+and 148 for every other search (``python3 benches/logic.py`` at commit
+45753e3, 2026-12-22).
+
+To load a stored code at power-up, release rst_n as above, drive code_in with
+the code, then raise load and hold it high for at least four ctrl_clk cycles.
+code_in must be stable from the cycle before load rises until load falls.
+The controller takes code_in on its third edge after load rises, and busy,
+done and saturated stay low.
+
+The search
+----------
+
+The search runs the three coarse bits first with the fine code at 0. Each
+coarse trial is judged twice, with the arbiter inputs straight and then
+swapped, and a bit is kept only when both votes call the main edge early. Two
+fine passes follow with the coarse code kept, the first straight and the
+second swapped, and the final fine code is (f1 + f2 + 1) >> 1. This cancels
+the arbiter's own offset as long as twice the offset is at most 63 mean fine
+steps less the largest coarse step.
+
+============================================  =======  ======
+Phase                                         Windows  Cycles
+============================================  =======  ======
+start synchroniser                                     2
+coarse pass, each trial straight and swapped  6        48
+fine pass 1, swap low                         6        48
+fine pass 2, swap high                        6        48
+mean and done                                          2
+total                                         18       148
+============================================  =======  ======
+
+Every window lasts eight ctrl_clk cycles. The code or swap changes on the
+window's first edge, and the vote takes the majority of the compares that the
+third, fourth and fifth edges after the change sample. If a decision settles
+after its sampling edge, the synchroniser takes the previous compare, and the
+vote then uses compares one cycle earlier, which still lie clear of the
+change. While busy is high, clk_out can carry one shortened pulse after a
+code change, so you must not use the channel's samples during a search.
+
+Reference arrival
+-----------------
+
+The search aligns the rising edges of clk_out and ref_clk where they enter
+the arbiter, and every residual in this datasheet is the skew there. The two
+output stages are identical and equally loaded, but they see different input
+edges, so their delays do not cancel.
+
+The reference edge must reach ref_in 255 ps after clk_in's edge (crossing to
+crossing), and the search is specified for 30 ps either side of that. The
+window of arrivals that the line can align at each corner is given under
+Characteristics. The window common to every corner is 208 to 302 ps.
+
+Timing inside the window
+------------------------
+
+A voted compare is right only if the code has reached the line, the line has
+settled, the arbiter has decided and the synchroniser has sampled the
+decision, all inside the window. The first link is the controller's own:
+
+    Controller clock to code at the slow corner: **not yet measured**. This
+    is the flow bench's figure clock_to_code_ns, and no flow run exists yet.
+
+Until a flow run gives it, the logic bench takes 1170 ps, the first-cut
+controller's slowest figure, and the search bench takes 400 ps. The other
+links come from the model's parameter sets, which the model bench fitted on
+the main path with the extracted fine buffer and the other blocks as
+schematics (``signoff sim`` of bench model at each corner on 2026-12-22, work
+tree after commit 2180a65):
+
+================================================  =======  =======  =======  =======  ===============
+Link (model fit)                                  tt       ss_cold  ss_hot   ff_cold  Parameter
+================================================  =======  =======  =======  =======  ===============
+line settling time constant after a code change   547 ps   316 ps   350 ps   524 ps   SETTLE_TAU_PS
+ctrl_clk rise after ref_clk rise                  663 ps   706 ps   708 ps   643 ps   CTRL_CLK_PS
+early settled after the later edge, 1 ps skew     252 ps   418 ps   419 ps   166 ps   DECISION_PS
+================================================  =======  =======  =======  =======  ===============
+
+With 1170 ps from the clock to the code, four of the logic bench's 368 case
+runs leave more than 1 ps, the worst 1.13 ps at ss_hot (``python3
+benches/logic.py`` at commit 45753e3). Each is a decision of 1 ps or less
+that reaches the synchroniser late.
+
+After a coarse change from 3 to 4 the whole path is within 4 ps of its final
+delay after 1 ns and within 0.3 ps after 2 ns at ss_cold (schematic,
+settling run in the design notes, section Mux tails drew charge from the bias
+line). After a fine change that opens units, the first edge can come up to
+0.45 ps late at ss_cold, and the next edge has settled (fine_steps bench,
+extracted).
+
+In the arbiter bench the slowest decision, a compare of 0.2 ps, settles 477
+and 484 ps after the later edge at ss_cold and ss_hot (schematic, design
+notes, section Arbiter decisions before the sampling edge). The synchroniser
+samples about 730 ps after the compared edges at ss_cold. The bench reads
+early from 100 ps before ctrl_clk rises and read no compare wrong at any
+corner in the clean-clone CI run on commit bb4b1ed.
+
+Bad inputs and mode changes
+---------------------------
+
+The logic bench runs each of these cases with every parameter set, and every
+case ends as stated (``python3 benches/logic.py`` at commit 45753e3).
+
+=============================================  ===============================================
+Input                                          Result
+=============================================  ===============================================
+start or load raised during a search           ignored, the search ends as usual and does not
+                                               restart
+rst_n low during a search                      every register clears, code is (0, 0), done,
+                                               busy, swap and saturated are low, and the
+                                               controller idles
+start held high through the release of rst_n   seen as a new rise, and a search starts two
+                                               cycles after the release
+reference earlier than code (0, 0) can reach   code (0, 0) with saturated set
+reference later than code (7, 63) can reach    code (7, 63) with saturated set
+no compare at the arbiter while ctrl_clk runs  early keeps its last level, every pass ends at
+                                               a range end, and done rises with saturated set
+=============================================  ===============================================
+
+saturated is set when a fine pass ends at fine code 63, or at fine code 0
+with coarse code 0. A pass that ends at fine code 0 above coarse code 0 is a
+normal result just above a tap, and it does not set saturated.
+
+Note that a reference missing at ref_in also stops ctrl_clk, because the
+controller's clock is made from ref_clk. The controller then holds its state
+and done never rises, so a tester must time out. The model keeps ctrl_clk
+running in that case, so the logic bench does not cover it.
 
 Characteristics
 ---------------
 
+The figures in this table come from ``signoff run`` on both configurations in
+the clean-clone CI run on commit bb4b1ed. In every bench the fine buffer is
+its C-only extraction from the drawn layout, and every other block is a
+schematic with junction areas and estimated wire loads. That run predates the controller that has the reset
+synchroniser (commit 45753e3), so its search figures come from the earlier
+controller.
+
+=============================================  =========  =========  =========  =========  ==========
+Characteristic                                 tt         ss_cold    ss_hot     ff_cold    Bench
+=============================================  =========  =========  =========  =========  ==========
+delay clk_in to clk_out at code (0, 0)         277.5 ps   342.0 ps   361.8 ps   223.3 ps   delay
+delay ref_in to ref_clk                        107.9 ps   152.0 ps   153.7 ps   80.3 ps    delay
+largest coarse step                            20.5 ps    21.0 ps    21.9 ps    19.9 ps    delay
+smallest fine step                             0.518 ps   0.701 ps   0.728 ps   0.359 ps   delay
+largest fine step                              0.734 ps   1.000 ps   1.139 ps   0.490 ps   delay
+fine range                                     37.1 ps    50.2 ps    52.5 ps    25.5 ps    delay
+fine range over largest coarse step            1.811      2.391      2.401      1.283      delay
+total range                                    176.0 ps   191.3 ps   198.6 ps   159.3 ps   delay
+ref_in arrival that can be aligned (ps)        170 to     190 to     208 to     143 to     delay
+                                               346        381        407        302
+smallest tail Vds less Vdsat                   230 mV     64.3 mV    57.9 mV    381 mV     delay
+residual, reference 30 ps early                0.700 ps   0.825 ps   0.150 ps   0.444 ps   search
+residual, reference 30 ps late                 0.547 ps   0.288 ps   0.351 ps   0.450 ps   search
+search length, early and late (cycles)         148, 148   148, 148   148, 148   149, 148   search
+power during the search                        14.90 mW   12.9 mW    12.8 mW    17.1 mW    search
+jitter at code (7, 63), estimate from .noise   347 fs     315 fs     448 fs     317 fs     jitter
+arbiter compares read wrong                    0          0          0          0          arbiter
+arbiter offset                                 0 ps       0 ps       0 ps       0 ps       arbiter
+replica-bias phase margin                      80.0 deg   79.1 deg   82.2 deg   79.1 deg   bias_loop
+bias settling after the later ramp             0 ns       0 ns       0 ns       0 ns       startup
+drawn fine_delay alone, largest fine step      0.878 ps   1.282 ps   1.162 ps   0.565 ps   fine_steps
+=============================================  =========  =========  =========  =========  ==========
+
+The arbiter offset is below the bench's resolution of 1/64 ps at every
+corner. The power excludes the controller, which runs in Icarus through d_cosim
+in the search bench, and the specification states power at typical only.
+
+The same run gives these rows off the four corners:
+
+==============================================================  ==================  ==========
+Characteristic                                                  Figure              Bench
+==============================================================  ==================  ==========
+fine range over largest coarse step, ff devices, 1.08 V, 85 C   1.449               delay
+16 mismatch samples at ss_cold, fine steps                      0.652 to 1.027 ps   delay
+16 mismatch samples at ss_cold, fine range over coarse step     1.771 to 2.343      delay
+==============================================================  ==================  ==========
+
 .. image:: delay.png
-   :alt: Fine sweep and coarse taps at every corner (extracted fine buffer)
+   :alt: Delay added by the fine sweep and by the coarse taps at every corner
 
-All figures come from the clean-clone run of ``.ci/run`` on commit bb4b1ed,
-the run that the README's results table names, with the fine buffer
-extracted from its layout and every other block a schematic.
+.. image:: fine_steps.png
+   :alt: Fine step against fine code at every corner
 
-============================================ ========== ========== ========== ==========
-Characteristic                               tt         ss_cold    ss_hot     ff_cold
-============================================ ========== ========== ========== ==========
-delay clk_in to clk_out at code (0, 0)       277.5 ps   342.0 ps   361.8 ps   223.3 ps
-delay ref_in to ref_clk                      107.9 ps   152.0 ps   153.7 ps   80.3 ps
-largest coarse step                          20.5 ps    21.0 ps    21.9 ps    19.9 ps
-fine step, smallest to largest (ps)          0.52-0.73  0.70-1.00  0.73-1.14  0.36-0.49
-fine range                                   37.1 ps    50.2 ps    52.5 ps    25.5 ps
-fine range over largest coarse step          1.81       2.39       2.40       1.28
-total range                                  176.0 ps   191.3 ps   198.6 ps   159.3 ps
-ref_in arrival that can be aligned (ps)      170-346    190-381    208-407    143-302
-residual after trim, reference -30/+30 ps    0.70/0.55  0.82/0.29  0.15/0.35  0.44/0.45
-search length, start to done                 148        148        148        149
-power during the search                      14.9 mW    12.9 mW    12.8 mW    17.1 mW
-jitter at code (7, 63), estimate from .noise 347 fs     315 fs     448 fs     317 fs
-arbiter offset                               0 ps       0 ps       0 ps       0 ps
-replica-bias phase margin                    80.0 deg   79.1 deg   82.2 deg   79.1 deg
-============================================ ========== ========== ========== ==========
+Both plots are drawn from the delay bench's whole-path logs.
+``scripts/plot_delay.py`` drew the fine sweep and the coarse taps from the
+CI run on commit bb4b1ed. ``scripts/plot_fine_steps.py`` draws each fine step
+against its code with the specification's limits, and its footnote names the
+run it was drawn from.
 
-The arrival window common to every corner is 208 to 302 ps, which holds the
-nominal 255 ps and 30 ps either way. The power excludes the controller, whose
-figure will come from the place-and-route flow; the specification states
-power at typical only. The arbiter offset is below the bench's resolution of
-1/64 ps at every corner.
+Rows not met
+------------
 
-The jitter estimate misses its 150 fs limit at every corner. At tt the line's
-eleven stages give 36 to 84 fs each (212 fs together), the fine buffer 102 fs,
-and out_stage 239, 85 and 26 fs in its converter and two inverters. The
-largest fine step misses 1.0 ps at ss_hot, and the fine range misses 1.3
-coarse steps at ff_cold, because out_stage's delay grows as its input edge
-slows. All three are open; see the design notes.
+These rows are measured and missed. Each is still run and printed by
+signoff, and the macro is not signed off while any of them stands.
+
+======================================  ===================  ================================  ===================================
+Row                                     Limit                Figure                            Source
+======================================  ===================  ================================  ===================================
+jitter at code (7, 63)                  at most 150 fs       347 fs at tt, 448 fs at ss_hot    jitter bench, CI run bb4b1ed
+largest fine step                       at most 1.0 ps       1.139 ps at ss_hot                delay bench, CI run bb4b1ed
+fine range over largest coarse step     at least 1.3         1.283 at ff_cold                  delay bench, CI run bb4b1ed
+drawn fine_delay alone, largest step    at most 1.0 ps       1.282 ps at ss_cold, 1.162 ps at  fine_steps bench, CI run bb4b1ed
+                                                             ss_hot
+logic bench worst residual              at most 1.0 ps       1.13 ps in 4 of 368 case runs     logic bench, model, commit 45753e3
+stretch, largest fine step              at most 0.5 ps       missed at every corner but        delay bench, CI run bb4b1ed
+                                                             ff_cold
+stretch, jitter                         at most 100 fs       missed at every corner            jitter bench, CI run bb4b1ed
+======================================  ===================  ================================  ===================================
+
+The jitter row stays open after three recorded attempts, because closing it
+needs about twice the line's current and three to four times the output
+converter's, beyond the 16 mW limit. The largest fine step and the fine range
+over the coarse step cannot both be met with this out_stage, whose delay grows
+as its input edge slows. The design notes give the figures of both.
+
+The controller's place-and-route rows (setup and hold slack at the slow and
+fast corners, routing violations, the controller's power and the macro's
+total power) have no figure yet, because the flow bench has not run.
+
+Jitter estimate
+---------------
+
+The jitter is an estimate from .noise. ngspice has no periodic noise
+analysis, so the jitter bench holds clk_out at vdd/2 with a DC offset on
+clk_in, integrates each gain stage's own device noise at its own node to
+10 GHz, and divides it by that node's slope on the edge at code (7, 63). The
+stages add as a root sum of squares.
+
+At tt (``signoff sim signoff/skew_trim.toml jitter --corner tt --samples 0``
+at commit 45753e3, 2026-12-22, fine buffer extracted, other blocks schematic):
+
+===========================  ===========  =============  ===========
+Stage                        Noise (uV)   Slope (mV/ps)  Jitter (fs)
+===========================  ===========  =============  ===========
+input_buffer                 402.6        11.143         36.1
+delay_cell 1                 389.3        9.299          41.9
+delay_cell 2                 389.9        7.654          50.9
+delay_cell 3                 389.8        6.811          57.2
+delay_cell 4                 389.8        6.305          61.8
+delay_cell 5                 389.9        5.980          65.2
+delay_cell 6                 389.1        5.768          67.5
+delay_cell 7                 402.3        5.868          68.6
+mux2 level 1                 393.5        5.382          73.1
+mux2 level 2                 392.9        5.007          78.5
+mux2 level 3                 386.9        4.613          83.9
+fine_delay                   210.6        2.057          102.4
+out_stage pair and mirror    1016.2       4.255          238.8
+out_stage inverter 1         1102.0       12.956         85.1
+out_stage inverter 2         797.3        31.243         25.5
+line, eleven stages                                      211.7
+out_stage, three stages                                  254.8
+total                                                    346.7
+===========================  ===========  =============  ===========
+
+The line's stages all carry about the same noise, and their jitter grows
+along the line because the edge slows from 11.1 to 4.6 mV/ps. At ss_hot the
+CI run on commit bb4b1ed gave 448 fs in all, with 152 fs from the fine buffer
+and 310 fs from out_stage's converter, and the line gave 253 fs in the
+earlier attempts with the same line cells (design notes, section Jitter
+attempts).
+
+.. image:: jitter.png
+   :alt: Jitter by stage at code (7, 63), estimate from .noise
+
+``scripts/plot_jitter.py`` draws this plot from the jitter bench's logs and
+names the run in its footnote.
+
+Real-number model
+-----------------
+
+``model/skew_trim_model.sv`` (module skew_trim_model) stands in for the
+analog macro around the controller in a SystemVerilog testbench. It gives the
+settled delay of every code, the line's settling after a code change, the
+reference path, the arbiter with its crossbar and offset, and ctrl_clk. It
+drives the controller's clk and early and takes its code and swap.
+
+Each corner has a parameter set, ``model/params/CORNER.svh`` for tt, ss_cold,
+ss_hot and ff_cold. Give the set's path at compile time
+(``-DPARAMS=\"model/params/tt.svh\"``), include it inside your testbench
+module with ```include `PARAMS``, and pass each localparam to the model by
+name. ``make model-params`` writes the four sets from the model bench's logs
+of the last signoff run. The model differs from the whole macro by at most
+0.53, 0.71, 0.90 and 0.53 ps at tt, ss_cold, ss_hot and ff_cold, at five
+codes that no fit uses, among them (3, 63) and (4, 0) on either side of a
+coarse boundary (``signoff sim`` of bench model at each corner on 2026-12-22,
+extracted fine buffer, not yet in a CI run).
+
+The model's equations and its bench inputs (reference arrival, added offset,
+late decisions, missing reference) are given in the document Real-number
+model, sections Delay against code and Reference, arbiter and controller
+clock. The same
+document, section Controller bench, describes the logic bench that runs the
+controller around the model.

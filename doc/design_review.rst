@@ -187,7 +187,7 @@ the README's results table.
      - moderate
      - The datasheet states that the search aligns clk_out and ref_clk at the
        arbiter, and that every residual is stated there.
-     - datasheet, Operation.
+     - datasheet, section Reference arrival.
    * - F8
      - The arbiter's schematic and its 403-line bench were written by Python
        generators.

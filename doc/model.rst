@@ -132,13 +132,9 @@ corner's log is missing, or when a parameter is missing, given twice or not a
 number. A script that writes its own set can import ``write_params(values)``
 from it, which returns the file's text.
 
-The sets now in ``model/params`` were made by the same script from placeholder
-figures scaled from the first cut (ss corners about 1.25 times the typical
-delays, ff_cold about 0.8 times), not from a model bench run. Their fine law
-gives 72 ps of fine range at tt with steps of 0.96 to 1.34 ps, about twice the
-range that the delay bench measures, so residuals from these sets are not
-figures of the macro. Run the model bench and ``make model-params`` to replace
-them.
+The sets now in ``model/params`` were made by the same script from the model
+bench's runs at each corner (``signoff sim signoff/skew_trim.toml model`` on
+2026-12-22, extracted fine buffer), as the first line of each file says.
 
 Delay table
 -----------
