@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK
 
-.PHONY: all netlists cells trim test test-rtl test-python signoff check clean layout
+.PHONY: all netlists cells trim test test-rtl test-python signoff check clean layout flow
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -36,6 +36,10 @@ test-rtl:
 
 test-python:
 	python3 -m pytest -q tests
+
+# Controller through the stock ORFS flow, figures as the flow bench prints them
+flow:
+	python3 benches/flow.py
 
 # Sign-off on every configuration, then the open items
 signoff: netlists layout

@@ -92,10 +92,20 @@ module skew_trim_ctrl (
         endcase
     end
 
+    // Synchroniser clock
+    // The synchronisers are read only while idle, so their clock stops during a
+    // search. It runs again from the last window on, so that by the time busy
+    // falls they hold the same three samples as an ungated chain would.
+    logic sync_clk;
+    wire  sync_enable = idle | last_window | finishing;
+
+    sg13g2_lgcp_1 sync_gate (.CLK(clk), .GATE(sync_enable), .GCLK(sync_clk));
+
     // Release reset on a clock edge
     // rst_n is asserted at once and released two edges later, so that no
-    // register leaves reset on the edge where rst_n rises.
-    always_ff @(posedge clk or negedge rst_n) begin
+    // register leaves reset on the edge where rst_n rises. Reset clears busy,
+    // which opens the synchroniser clock for the release.
+    always_ff @(posedge sync_clk or negedge rst_n) begin
         if (!rst_n)
             reset_sync <= '0;
         else
@@ -104,18 +114,25 @@ module skew_trim_ctrl (
 
     assign reset_n = reset_sync[1];
 
-    // Synchronisers, slot counter and busy
-    always_ff @(posedge clk or negedge reset_n) begin
+    // Synchronisers
+    always_ff @(posedge sync_clk or negedge reset_n) begin
         if (!reset_n) begin
             start_sync <= '0;
             load_sync  <= '0;
-            slot       <= SLOT_FIRST;
-            busy       <= 1'b0;
         end else begin
             start_sync <= {start_sync[1:0], start};
             load_sync  <= {load_sync[1:0], load};
-            slot       <= counting ? next_slot : SLOT_FIRST;
-            busy       <= busy ? ~finishing : start_rise & ~load_rise;
+        end
+    end
+
+    // Slot counter and busy
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            slot <= SLOT_FIRST;
+            busy <= 1'b0;
+        end else begin
+            slot <= counting ? next_slot : SLOT_FIRST;
+            busy <= busy ? ~finishing : start_rise & ~load_rise;
         end
     end
 
@@ -251,9 +268,11 @@ module skew_trim_ctrl (
 
     // Vote, saturation compare and the code kept whatever the vote
     // The vote is copied for each group that reads it, to keep its fanout low.
+    // The block is kept, because synthesis would merge the equal copies.
     wire last_trial = first_window | last_window;
     wire judged     = early_second ? if_early : if_late;
 
+    (* keep *)
     always_ff @(posedge vote_clk or negedge reset_n) begin
         if (!reset_n) begin
             judged_coarse <= 1'b0;

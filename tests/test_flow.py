@@ -38,6 +38,48 @@ Corner: {corner}
 """
 
 
+GATING_PATH = """Startpoint: load_sync[2]$_DFF_PN0_
+            (rising edge-triggered flip-flop clocked by clk)
+Endpoint: trial_gate (rising clock gating-check end-point clocked by clk)
+Path Group: clk
+Path Type: max
+Corner: slow
+
+Fanout      Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------------
+                            0.000    0.000   clock clk (rise edge)
+                            0.000    0.000   clock source latency
+     1    0.014    0.048    0.019    0.019 ^ clk (in)
+     4    0.027    0.067    0.167    0.186 ^ clkbuf_0_clk/X (sg13g2_buf_4)
+     5    0.037    0.081    0.193    0.379 ^ clkbuf_2_1__f_clk/X (sg13g2_buf_4)
+     8    0.031    0.209    0.298    0.677 ^ sync_gate/GCLK (sg13g2_lgcp_1)
+                   0.209    0.003    0.680 ^ load_sync[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+     2    0.006    0.047    0.370    1.050 v load_sync[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+     2    0.006    0.055    0.171    1.220 v _243_/Y (sg13g2_nand2b_2)
+     2    0.009    0.043    0.133    1.354 v place126/X (sg13g2_buf_2)
+     3    0.021    0.091    0.253    1.607 v _333_/X (sg13g2_a21o_2)
+     2    0.014    0.073    0.092    1.699 ^ _341_/Y (sg13g2_nand2_2)
+                   0.073    0.001    1.700 ^ trial_gate/GATE (sg13g2_lgcp_1)
+                                     1.700   data arrival time
+
+                            1.000    1.000   clock clk (rise edge)
+                            0.000    1.000   clock source latency
+     1    0.014    0.048    0.018    1.018 ^ clk (in)
+     4    0.027    0.067    0.151    1.168 ^ clkbuf_0_clk/X (sg13g2_buf_4)
+     5    0.036    0.079    0.172    1.340 ^ clkbuf_2_0__f_clk/X (sg13g2_buf_4)
+                   0.080    0.003    1.343 ^ trial_gate/CLK (sg13g2_lgcp_1)
+                           -0.020    1.323   clock uncertainty
+                            0.018    1.341   clock reconvergence pessimism
+                           -0.131    1.210   library setup time
+                                     1.210   data required time
+---------------------------------------------------------------------------------
+                                     1.210   data required time
+                                    -1.700   data arrival time
+---------------------------------------------------------------------------------
+                                    -0.490   slack (VIOLATED)
+"""
+
+
 POWER = """Group                    Internal    Switching      Leakage        Total
                             Power        Power        Power        Power (Watts)
 ------------------------------------------------------------------------
@@ -65,6 +107,14 @@ def test_slack_of_one_path_is_read_with_its_sign():
     assert worst["slack"] == pytest.approx(-0.040)
     assert worst["arrival"] == pytest.approx(1.210)
     assert worst["endpoint"].startswith("code[2]")
+
+
+def test_a_clock_gating_check_from_the_flow_is_read():
+    worst = flow.worst_slack(GATING_PATH, "slow", "test")
+    assert worst["slack"] == pytest.approx(-0.490)
+    assert worst["arrival"] == pytest.approx(1.700)
+    assert worst["startpoint"] == "load_sync[2]$_DFF_PN0_"
+    assert worst["endpoint"].startswith("trial_gate ")
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
