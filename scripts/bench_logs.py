@@ -1,8 +1,10 @@
 """Bench logs of a signoff run folder."""
 
+import argparse
 import math
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -107,3 +109,20 @@ def limit(row, key):
     if row not in rows or key not in rows[row]:
         raise LogError(f"{LIMITS.name} has no {key} for row {row}")
     return rows[row][key]
+
+
+def plot_command(description, read_run, draw, output, argv=None, errors=(LogError,)):
+    """Read a signoff run folder, draw its plot, and return the exit status."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("run", help="signoff run folder, such as build/signoff/skew_trim")
+    parser.add_argument("--corners", nargs="+", default=CORNERS, help="corners to read (default: all four)")
+    parser.add_argument("--run-name", help="words naming the run for the footnote (default: folder and commit)")
+    parser.add_argument("--output", default=str(output), help=f"picture to write (default: {output.relative_to(ROOT)})")
+    arguments = parser.parse_args(argv)
+    try:
+        result, netlists = read_run(arguments.run, arguments.corners)
+        draw(result, netlists, run_name(arguments.run, arguments.run_name), arguments.output)
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Fine step against fine code at every corner."""
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import delay  # noqa: E402
 import measure  # noqa: E402
-from bench_logs import CORNERS, ROOT, LogError, blocks, corner_folder, limit, netlist_kind, printed, read, run_name  # noqa: E402
+from bench_logs import ROOT, LogError, blocks, corner_folder, limit, netlist_kind, printed, read, plot_command  # noqa: E402
 
 OUTPUT = ROOT / "doc/fine_steps.png"
 FIGURES = ["fine_step_min_ps", "fine_step_max_ps", "fine_range_ps"]
@@ -93,19 +92,7 @@ def draw(result, netlists, source, output):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="signoff run folder, such as build/signoff/skew_trim")
-    parser.add_argument("--corners", nargs="+", default=CORNERS, help="corners to read (default: all four)")
-    parser.add_argument("--run-name", help="words naming the run for the footnote (default: folder and commit)")
-    parser.add_argument("--output", default=str(OUTPUT), help=f"picture to write (default: {OUTPUT.relative_to(ROOT)})")
-    arguments = parser.parse_args(argv)
-    try:
-        result, netlists = read_run(arguments.run, arguments.corners)
-        draw(result, netlists, run_name(arguments.run, arguments.run_name), arguments.output)
-    except (LogError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return plot_command(__doc__, read_run, draw, OUTPUT, argv, (LogError, measure.MeasureError))
 
 
 if __name__ == "__main__":
