@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import bench_logs  # noqa: E402
+import plot_delay  # noqa: E402
 import plot_fine_steps  # noqa: E402
 import plot_jitter  # noqa: E402
 
@@ -194,3 +195,26 @@ def test_limits_come_from_the_locked_rows():
     assert bench_logs.limit("jitter", "max") == 150
     with pytest.raises(bench_logs.LogError):
         bench_logs.limit("jitter", "min")
+
+
+# Delay against code
+
+def test_delay_taps_and_sweep_known_answer():
+    result, _ = plot_delay.read_run(RUN, ["tt", "ss_hot"])
+    taps, fine = result["tt"]
+    assert taps == pytest.approx([280.0 + 20.0 * tap for tap in range(8)], abs=1e-4)
+    assert fine[0] == pytest.approx(taps[7], abs=1e-4)
+    assert fine[63] - fine[0] == pytest.approx(31.7, abs=1e-4)
+    slow_taps, _ = result["ss_hot"]
+    assert slow_taps[1] - slow_taps[0] == pytest.approx(22.0, abs=1e-4)
+
+
+def test_delay_missing_corner_fails():
+    with pytest.raises(bench_logs.LogError):
+        plot_delay.read_run(RUN, ["tt", "ss_cold"])
+
+
+def test_delay_garbled_value_fails(run):
+    edit(run / "spec/delay/tt/whole_path.log", "=  3.400000e-10 targ", "=  3.4OOOOOe-10 targ", count=2)
+    with pytest.raises(bench_logs.LogError):
+        plot_delay.read_run(run, ["tt"])
