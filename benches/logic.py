@@ -18,10 +18,9 @@ MODEL = ROOT / "model/skew_trim_model.sv"
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 # Controller clock to code at the line
-# 1170 ps is the first-cut controller's worst clock-to-code delay at the slow corner of
-# the stock OpenROAD flow (Skew-trim macro: architecture, section Controller). It stands
-# until the flow gives the rebuilt controller's figure.
-CLOCK_TO_CODE_PS = 1170.0
+# clock_to_code_ns of bench flow at the kit's slow library (1.08 V, 125 C), the worst of
+# every corner, from python3 benches/flow.py on 2026-12-22 at commit e5e444b
+CLOCK_TO_CODE_PS = 1419.0
 
 # Specification limits that decide a case
 RESIDUAL_LIMIT_PS = 1.0

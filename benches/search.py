@@ -15,8 +15,9 @@ import spicerun
 # The datasheet states this nominal arrival; the bench moves it 30 ps each way.
 NOMINAL_ARRIVAL_PS = 255.0
 SHIFT_PS = 30.0
-# Controller clock-to-output delay, an estimate of its slow corner until the flow gives one
-OUTPUT_DELAY_PS = 400.0
+# Controller clock to code and swap at the kit's slow library (1.08 V, 125 C)
+# clock_to_code_ns of bench flow, python3 benches/flow.py on 2026-12-22 at commit e5e444b
+OUTPUT_DELAY_PS = 1419.0
 START_NS = 5.0
 STOP_NS = 165.0
 SKEW_CYCLES = 4
@@ -59,8 +60,7 @@ xdut clk_in_p clk_in_n ref_in_p ref_in_n iref clk_out ref_clk ctrl_clk early
 
 * Controller in d_cosim
 * d_cosim takes the first node of each list as the vector's top bit. Its output
-* delay of {OUTPUT_DELAY_PS:g} ps estimates the controller's clock-to-output delay at the
-* slow corner, until the place-and-route flow gives its figure.
+* delay of {OUTPUT_DELAY_PS:g} ps is the routed controller's clock to code at the slow library.
 vrst rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})
 vstart start 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.05}n {{vdd}})
 vlow low 0 0

@@ -75,9 +75,14 @@ the README's results table.
    * - R7
      - The flow's SDC left the divided clock's registers unclocked.
      - serious
-     - One clock for every register (R2). The SDC and the flow script are not
-       built yet.
-     - flow rows, pending.
+     - One clock for every register (R2), and the clock gates' outputs are
+       derived from it, so the SDC declares one clock on clk at 1 GHz. The
+       flow's report step runs check_setup for unclocked registers and
+       unconstrained endpoints and stops on any (flow/report.tcl). An SDC
+       without the clock was tried once by hand and stopped the run with 101
+       lines reported; no test repeats that.
+     - bench flow (setup and hold slack at slow and fast, route violations,
+       controller power).
    * - R8
      - All level-1 muxes shared code[6], so even and odd taps drove different
        loads and coarse steps alternated.
