@@ -10,6 +10,11 @@ export SDC_FILE      = $(PROJECT_DIR)/flow/skew_trim_ctrl.sdc
 # Repair against the slow and the fast library
 export CORNERS = slow fast
 
+# Port buffers
+# Only the inputs are buffered. The code and swap registers drive their ports
+# alone, and a buffer there would add its delay to the clock-to-code path.
+export BUFFER_PORTS_ARGS = -inputs
+
 # Floorplan and placement
 # A dense core keeps the clock wires short, which is most of the clock power.
 export CORE_UTILIZATION = 50

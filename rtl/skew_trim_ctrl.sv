@@ -23,13 +23,18 @@ module skew_trim_ctrl (
 
     logic [1:0] reset_sync;
     logic       reset_n;
-    logic [2:0] start_sync;
-    logic [2:0] load_sync;
+    logic       start_first;
+    logic       load_first;
+    logic [2:1] start_sync;
+    logic [2:1] load_sync;
     logic [2:0] slot;
     logic [2:0] next_slot;
 
-    logic       counting;
     logic       finishing;
+    logic       closing;
+    logic       first_ending;
+    logic       coarse_ending;
+    logic       fine_ending;
     logic       coarse_swapped;
     logic       fine_window;
     logic       first_window;
@@ -37,6 +42,7 @@ module skew_trim_ctrl (
 
     logic       coarse_phase;
     logic       fine_phase;
+    logic       crossed;
     logic       straight_vote;
 
     logic [2:0] coarse_trial;
@@ -57,6 +63,7 @@ module skew_trim_ctrl (
     logic       fine_ceiling;
     logic [2:0] coarse_kept;
     logic [5:0] fine_kept;
+    logic       round_up;
     logic       last_trial_bit;
 
     logic [2:0] coarse;
@@ -71,12 +78,14 @@ module skew_trim_ctrl (
     wire [9:0] below = {1'b0, trial};
 
     wire idle       = ~busy;
+    wire counting   = busy & ~finishing;
     wire load_rise  = load_sync[1] & ~load_sync[2];
     wire start_rise = start_sync[1] & ~start_sync[2];
     wire take       = idle & (load_rise | start_rise);
     wire take_load  = idle & load_rise;
     wire take_start = idle & start_rise & ~load_rise;
     wire last_slot  = slot == SLOT_LAST;
+    wire last_two   = slot[2] & ~slot[1];
 
     // Count slots while searching
     always_comb begin
@@ -93,11 +102,12 @@ module skew_trim_ctrl (
     end
 
     // Synchroniser clock
-    // The synchronisers are read only while idle, so their clock stops during a
-    // search. It runs again from the last window on, so that by the time busy
-    // falls they hold the same three samples as an ungated chain would.
+    // The first synchroniser stages are read only while idle, so their clock
+    // stops during a search. It runs in the last two slots of every window and
+    // on the edge where busy falls, so that by then all three stages hold the
+    // same samples as an ungated chain would.
     logic sync_clk;
-    wire  sync_enable = idle | last_window | finishing;
+    wire  sync_enable = idle | finishing | last_two;
 
     sg13g2_lgcp_1 sync_gate (.CLK(clk), .GATE(sync_enable), .GCLK(sync_clk));
 
@@ -115,44 +125,88 @@ module skew_trim_ctrl (
     assign reset_n = reset_sync[1];
 
     // Synchronisers
+    // The second and third stages take every edge, because the edge detection
+    // behind them reaches the clock gates and busy in the same cycle.
     always_ff @(posedge sync_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            start_first <= 1'b0;
+            load_first  <= 1'b0;
+        end else begin
+            start_first <= start;
+            load_first  <= load;
+        end
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             start_sync <= '0;
             load_sync  <= '0;
         end else begin
-            start_sync <= {start_sync[1:0], start};
-            load_sync  <= {load_sync[1:0], load};
+            start_sync <= {start_sync[1], start_first};
+            load_sync  <= {load_sync[1], load_first};
         end
     end
 
-    // Slot counter and busy
+    // Slot counter, busy and the edge after the last window
+    // The counter runs while busy and rests at SLOT_FIRST otherwise. After the
+    // last window it steps once more, to 001, as busy falls, and returns to
+    // SLOT_FIRST on the next edge, which no slot decode reads.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            slot <= SLOT_FIRST;
-            busy <= 1'b0;
+            slot      <= SLOT_FIRST;
+            busy      <= 1'b0;
+            finishing <= 1'b0;
         end else begin
-            slot <= counting ? next_slot : SLOT_FIRST;
-            busy <= busy ? ~finishing : start_rise & ~load_rise;
+            slot      <= busy ? next_slot : SLOT_FIRST;
+            busy      <= busy ? ~finishing : start_rise & ~load_rise;
+            finishing <= closing;
+        end
+    end
+
+    // Window ends
+    // Each of these is set in the last slot of a window of its kind, so that
+    // the clock gates and finishing read a register instead of a flag and the
+    // slot count.
+    logic tail_clk;
+
+    sg13g2_lgcp_1 tail_gate (.CLK(clk), .GATE(last_two), .GCLK(tail_clk));
+
+    always_ff @(posedge tail_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            closing       <= 1'b0;
+            first_ending  <= 1'b0;
+            coarse_ending <= 1'b0;
+            fine_ending   <= 1'b0;
+        end else begin
+            closing       <= last_window & slot[0];
+            first_ending  <= first_window & slot[0];
+            coarse_ending <= coarse_swapped & slot[0];
+            fine_ending   <= fine_window & slot[0];
         end
     end
 
     // Clock gates
     // Every other register changes at most once a window and is clocked only on
-    // the edges where it may change. Each enable is a flag of the window in
-    // progress against the slot count, and the flags sit on a gate of their own,
-    // because a gated flag reaches the gates one gate delay late.
-    wire control_enable = take | (counting & last_slot) | finishing;
-    wire coarse_enable  = take | (coarse_swapped & last_slot);
-    wire fine_enable    = take | (fine_window & last_slot) | finishing;
-    wire first_enable   = first_window & last_slot;
-    wire sample_enable  = counting & slot[1];
-    wire vote_enable    = counting & (slot == SLOT_VOTE);
+    // the edges where it may change. A gated register reaches its output one
+    // gate delay after the ungated ones, which leaves no time for logic between
+    // it and a GATE pin. So each enable is built from ungated registers, apart
+    // from last_window and the window-end registers, which reach their gates
+    // directly or through one OR. The slot decodes need no search flag, because
+    // the slot counter rests outside a search.
+    wire control_enable = take | last_slot | finishing;
+    wire coarse_enable  = take | coarse_ending;
+    wire fine_enable    = take | fine_ending | finishing;
+    wire first_enable   = first_ending;
+    wire sample_enable  = slot[1];
+    wire vote_enable    = slot == SLOT_VOTE;
 
     logic flag_clk;
     logic control_clk;
     logic coarse_clk;
     logic fine_clk;
     logic trial_clk;
+    logic fine_line_clk;
+    logic coarse_line_clk;
     logic first_clk;
     logic sample_clk;
     logic vote_clk;
@@ -162,54 +216,54 @@ module skew_trim_ctrl (
     logic ones_clk;
     logic mean_clk;
 
-    sg13g2_lgcp_1 flag_gate    (.CLK(clk), .GATE(control_enable), .GCLK(flag_clk));
-    sg13g2_lgcp_1 control_gate (.CLK(clk), .GATE(control_enable), .GCLK(control_clk));
-    sg13g2_lgcp_1 coarse_gate  (.CLK(clk), .GATE(coarse_enable),  .GCLK(coarse_clk));
-    sg13g2_lgcp_1 fine_gate    (.CLK(clk), .GATE(fine_enable),    .GCLK(fine_clk));
-    sg13g2_lgcp_1 trial_gate   (.CLK(clk), .GATE(fine_enable),    .GCLK(trial_clk));
-    sg13g2_lgcp_1 first_gate   (.CLK(clk), .GATE(first_enable),   .GCLK(first_clk));
-    sg13g2_lgcp_1 sample_gate  (.CLK(clk), .GATE(sample_enable),  .GCLK(sample_clk));
-    sg13g2_lgcp_1 vote_gate    (.CLK(clk), .GATE(vote_enable),    .GCLK(vote_clk));
-    sg13g2_lgcp_1 kept_gate    (.CLK(clk), .GATE(vote_enable),    .GCLK(kept_clk));
-    sg13g2_lgcp_1 sum_gate     (.CLK(clk), .GATE(last_window),    .GCLK(sum_clk));
-    sg13g2_lgcp_1 carry_gate   (.CLK(clk), .GATE(last_window),    .GCLK(carry_clk));
-    sg13g2_lgcp_1 ones_gate    (.CLK(clk), .GATE(last_window),    .GCLK(ones_clk));
-    sg13g2_lgcp_1 mean_gate    (.CLK(clk), .GATE(last_window),    .GCLK(mean_clk));
+    sg13g2_lgcp_1 flag_gate        (.CLK(clk), .GATE(control_enable), .GCLK(flag_clk));
+    sg13g2_lgcp_1 control_gate     (.CLK(clk), .GATE(control_enable), .GCLK(control_clk));
+    sg13g2_lgcp_1 coarse_gate      (.CLK(clk), .GATE(coarse_enable),  .GCLK(coarse_clk));
+    sg13g2_lgcp_1 fine_gate        (.CLK(clk), .GATE(fine_enable),    .GCLK(fine_clk));
+    sg13g2_lgcp_1 trial_gate       (.CLK(clk), .GATE(fine_enable),    .GCLK(trial_clk));
+    sg13g2_lgcp_1 fine_line_gate   (.CLK(clk), .GATE(fine_enable),    .GCLK(fine_line_clk));
+    sg13g2_lgcp_1 coarse_line_gate (.CLK(clk), .GATE(coarse_enable),  .GCLK(coarse_line_clk));
+    sg13g2_lgcp_1 first_gate       (.CLK(clk), .GATE(first_enable),   .GCLK(first_clk));
+    sg13g2_lgcp_1 sample_gate      (.CLK(clk), .GATE(sample_enable),  .GCLK(sample_clk));
+    sg13g2_lgcp_1 vote_gate        (.CLK(clk), .GATE(vote_enable),    .GCLK(vote_clk));
+    sg13g2_lgcp_1 kept_gate        (.CLK(clk), .GATE(vote_enable),    .GCLK(kept_clk));
+    sg13g2_lgcp_1 sum_gate         (.CLK(clk), .GATE(last_window),    .GCLK(sum_clk));
+    sg13g2_lgcp_1 carry_gate       (.CLK(clk), .GATE(last_window),    .GCLK(carry_clk));
+    sg13g2_lgcp_1 ones_gate        (.CLK(clk), .GATE(last_window),    .GCLK(ones_clk));
+    sg13g2_lgcp_1 mean_gate        (.CLK(clk), .GATE(last_window),    .GCLK(mean_clk));
 
     // Flags of the window in progress
     // Every flag is zero while idle, so the first window's flags follow from
     // the idle state.
     always_ff @(posedge flag_clk or negedge reset_n) begin
         if (!reset_n) begin
-            counting       <= 1'b0;
-            finishing      <= 1'b0;
             coarse_swapped <= 1'b0;
             fine_window    <= 1'b0;
             first_window   <= 1'b0;
             last_window    <= 1'b0;
         end else begin
-            counting       <= busy ? counting & ~last_window : ~load_rise;
-            finishing      <= last_window;
-            coarse_swapped <= coarse_phase & ~swap;
+            coarse_swapped <= coarse_phase & ~crossed;
             fine_window    <= (coarse_phase & coarse_trial[0]) | (fine_phase & ~last_window);
-            first_window   <= fine_phase & ~swap & fine_trial[1];
-            last_window    <= fine_phase & swap & fine_trial[1];
+            first_window   <= fine_phase & ~crossed & fine_trial[1];
+            last_window    <= fine_phase & crossed & fine_trial[1];
         end
     end
 
     // Search state
+    wire next_crossed = crossed ^ (coarse_phase | fine_trial[0]);
+
     always_ff @(posedge control_clk or negedge reset_n) begin
         if (!reset_n) begin
             coarse_phase  <= 1'b0;
             fine_phase    <= 1'b0;
-            swap          <= 1'b0;
+            crossed       <= 1'b0;
             straight_vote <= 1'b0;
             saturated     <= 1'b0;
             done          <= 1'b0;
         end else begin
-            coarse_phase  <= busy ? coarse_phase & ~(swap & coarse_trial[0]) : ~load_rise;
-            fine_phase    <= (coarse_phase & swap & coarse_trial[0]) | (fine_phase & ~last_window);
-            swap          <= swap ^ (coarse_phase | fine_trial[0]);
+            coarse_phase  <= busy ? coarse_phase & ~(crossed & coarse_trial[0]) : ~load_rise;
+            fine_phase    <= (coarse_phase & crossed & coarse_trial[0]) | (fine_phase & ~last_window);
+            crossed       <= next_crossed;
             straight_vote <= judged_coarse;
             saturated     <= busy & (saturated | (judged_coarse ? fine_ceiling : fine_floor));
             done          <= busy & finishing;
@@ -232,7 +286,7 @@ module skew_trim_ctrl (
             last_trial_bit <= 1'b0;
         end else begin
             fine_trial     <= {6{busy}} & {coarse_trial[0] | first_window, fine_trial[5:1]};
-            last_trial_bit <= busy & fine_trial[1] & ~(fine_phase & ~swap);
+            last_trial_bit <= busy & fine_trial[1] & ~(fine_phase & ~crossed);
         end
     end
 
@@ -259,8 +313,8 @@ module skew_trim_ctrl (
             early_first     <= early;
             early_second    <= early_first;
             early_oldest    <= early_second;
-            straight_counts <= counts & ~swap;
-            swapped_counts  <= counts & swap;
+            straight_counts <= counts & ~crossed;
+            swapped_counts  <= counts & crossed;
             if_early        <= (straight_counts & any_early) | (swapped_counts & ~any_early);
             if_late         <= (straight_counts & all_early) | (swapped_counts & ~all_early);
         end
@@ -292,12 +346,16 @@ module skew_trim_ctrl (
     end
 
     // The trial bit is cleared and the bit below set; the first pass ends back
-    // at the first fine trial (100000).
+    // at the first fine trial (100000). round_up is the mean's carry in, taken
+    // here so that the mean register reads a single registered select.
     always_ff @(posedge kept_clk or negedge reset_n) begin
-        if (!reset_n)
+        if (!reset_n) begin
             fine_kept <= '0;
-        else
+            round_up  <= 1'b0;
+        end else begin
             fine_kept <= first_window ? 6'b100000 : (fine & ~fine_trial) | below[6:1];
+            round_up  <= first_fine[0] | judged;
+        end
     end
 
     // Code
@@ -306,20 +364,48 @@ module skew_trim_ctrl (
     // and the edge after the last decision takes the mean.
     wire [5:0] fine_trial_kept = {fine_trial[5:1], last_trial_bit};
 
+    wire [2:0] next_coarse = ({3{counting}} & coarse_kept) | ({3{judged_coarse}} & coarse_trial)
+                           | ({3{take_load}} & code_in[8:6]) | {take_start, 2'b00};
+    wire [5:0] next_fine   = ({6{counting}} & fine_kept) | ({6{judged_fine}} & fine_trial_kept)
+                           | ({6{take_load}} & code_in[5:0]) | ({6{finishing}} & mean);
+
     always_ff @(posedge coarse_clk or negedge reset_n) begin
         if (!reset_n)
             coarse <= '0;
         else
-            coarse <= ({3{counting}} & coarse_kept) | ({3{judged_coarse}} & coarse_trial)
-                    | ({3{take_load}} & code_in[8:6]) | {take_start, 2'b00};
+            coarse <= next_coarse;
     end
 
     always_ff @(posedge fine_clk or negedge reset_n) begin
         if (!reset_n)
             fine <= '0;
         else
-            fine <= ({6{counting}} & fine_kept) | ({6{judged_fine}} & fine_trial_kept)
-                  | ({6{take_load}} & code_in[5:0]) | ({6{finishing}} & mean);
+            fine <= next_fine;
+    end
+
+    // Code and swap ports
+    // The ports have registers of their own that drive nothing else, so that
+    // the internal fanout of the code stays off the clock-to-code path. swap
+    // shares the flags' gate, which has room for it.
+    always_ff @(posedge flag_clk or negedge reset_n) begin
+        if (!reset_n)
+            swap <= 1'b0;
+        else
+            swap <= next_crossed;
+    end
+
+    always_ff @(posedge fine_line_clk or negedge reset_n) begin
+        if (!reset_n)
+            code[5:0] <= '0;
+        else
+            code[5:0] <= next_fine;
+    end
+
+    always_ff @(posedge coarse_line_clk or negedge reset_n) begin
+        if (!reset_n)
+            code[8:6] <= '0;
+        else
+            code[8:6] <= next_coarse;
     end
 
     // First pass result
@@ -338,7 +424,6 @@ module skew_trim_ctrl (
     // the run of trailing ones, and slot 7 adds the one.
     wire [4:0] first_high = first_fine[5:1];
     wire [4:0] fine_high  = fine[5:1];
-    wire       increment  = first_fine[0] | judged_first;
 
     wire load_sum = slot == SLOT_FIRST;
 
@@ -368,9 +453,7 @@ module skew_trim_ctrl (
         if (!reset_n)
             mean <= '0;
         else
-            mean <= increment ? partial_sum ^ {trailing_ones, 1'b1} : partial_sum;
+            mean <= round_up ? partial_sum ^ {trailing_ones, 1'b1} : partial_sum;
     end
-
-    assign code = {coarse, fine};
 
 endmodule
