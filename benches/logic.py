@@ -19,8 +19,8 @@ KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 # Controller clock to code at the line
 # clock_to_code_ns of bench flow at the kit's slow library (1.08 V, 125 C), the worst of
-# every corner, from python3 benches/flow.py on 2026-12-22 at commit e5e444b
-CLOCK_TO_CODE_PS = 1419.0
+# every corner, from python3 benches/flow.py on 2026-12-22 at commit a830a1b
+CLOCK_TO_CODE_PS = 1115.0
 
 # Specification limits that decide a case
 RESIDUAL_LIMIT_PS = 1.0

@@ -16,8 +16,8 @@ import spicerun
 NOMINAL_ARRIVAL_PS = 255.0
 SHIFT_PS = 30.0
 # Controller clock to code and swap at the kit's slow library (1.08 V, 125 C)
-# clock_to_code_ns of bench flow, python3 benches/flow.py on 2026-12-22 at commit e5e444b
-OUTPUT_DELAY_PS = 1419.0
+# clock_to_code_ns of bench flow, python3 benches/flow.py on 2026-12-22 at commit a830a1b
+OUTPUT_DELAY_PS = 1115.0
 START_NS = 5.0
 STOP_NS = 165.0
 SKEW_CYCLES = 4

@@ -452,3 +452,40 @@ others. rst_n now clears a two-flop synchroniser at once, and the synchroniser
 releases the rest two edges later. A start held high through the release is
 seen two cycles later than before, so that case of the logic bench takes 150
 cycles against 148 for every other search.
+
+Controller short of 1 GHz at the slow library
+---------------------------------------------
+
+The rebuilt controller gates the clock of every register group that changes
+at most once a window. Through the stock flow (bench flow, routed and
+extracted, 5 % derate) it missed setup at the kit's slow library (1.08 V,
+125 C), because a clock gate's insertion of about 0.3 ns on top of the tree's
+0.38 ns leaves about two gate levels for a path that starts at a gated
+register and ends at another gate's enable. The attempts, each as setup slack
+at the slow library, clock to code there and power at typical, all from
+``python3 benches/flow.py`` on 2026-12-22:
+
+1. Enables formed from gated flags and synchronisers on a gate of their own:
+   -0.490 ns, 1.419 ns, 2.00 mW (commit e5e444b). With the synchronisers
+   ungated the slack was -0.395 ns at 2.46 mW.
+2. Enables from ungated registers, and hold logic in the fine and coarse
+   data paths to widen their gates: -0.474 ns, 1.133 ns, 2.77 mW. The hold
+   logic lengthened the path from the vote to the fine code.
+3. Attempt 1 with registers of their own for the code and swap ports, port
+   buffers on the inputs only, and the mean's carry-in registered: -0.493 ns,
+   1.187 ns, 2.17 mW. A buffer that placement put on swap broke the 1.17 ns
+   bound.
+4. Attempt 3 with the slot decodes freed of the counting flag and swap on a
+   gate of its own: -0.691 ns, 1.104 ns, 2.21 mW, because the synchroniser
+   still fed the three fine gates through its own gate.
+5. Attempt 4 with the second and third synchroniser stages and finishing
+   ungated, and window-end registers on a gate of their own: -0.267 ns,
+   1.141 ns, 2.67 mW.
+6. Attempt 5 with swap moved onto the flag gate: -0.238 ns, 1.115 ns,
+   2.63 mW (commit a830a1b). The worst path runs from the synchronised load
+   through the start and load edge detection into the trial gate's enable,
+   and 66 endpoints fail, among them the saturation compare (-0.21 ns) and
+   the mean's carry-save loads (-0.19 ns).
+
+Each ungated register costs about 0.06 mW, so the power target of 1.5 mW and
+the slow library's setup pull in opposite directions with this structure.
