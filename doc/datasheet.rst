@@ -149,11 +149,13 @@ A voted compare is right only if the code has reached the line, the line has
 settled, the arbiter has decided and the synchroniser has sampled the
 decision, all inside the window. The first link is the controller's own:
 
-    Controller clock to code at the slow corner: **not yet measured**. This
-    is the flow bench's figure clock_to_code_ns, and no flow run exists yet.
+    Controller clock to code: 1.115 ns at the kit's slow library (1.08 V,
+    125 C) and 0.70 ns at the typical one, from the routed and extracted
+    controller (bench flow, ``python3 benches/flow.py`` on 2026-12-22 at
+    commit a830a1b). The SDC bounds it at 1.17 ns.
 
-Until a flow run gives it, the logic bench takes 1170 ps, the first-cut
-controller's slowest figure, and the search bench takes 400 ps. The other
+The logic bench and the search bench both take the slow figure at every
+corner. The other
 links come from the model's parameter sets, which the model bench fitted on
 the main path with the extracted fine buffer and the other blocks as
 schematics (``signoff sim`` of bench model at each corner on 2026-12-22, work
@@ -167,10 +169,11 @@ ctrl_clk rise after ref_clk rise                  663 ps   706 ps   708 ps   643
 early settled after the later edge, 1 ps skew     252 ps   418 ps   419 ps   166 ps   DECISION_PS
 ================================================  =======  =======  =======  =======  ===============
 
-With 1170 ps from the clock to the code, four of the logic bench's 368 case
+With 1.115 ns from the clock to the code, three of the logic bench's 368 case
 runs leave more than 1 ps, the worst 1.13 ps at ss_hot (``python3
-benches/logic.py`` at commit 45753e3). Each is a decision of 1 ps or less
-that reaches the synchroniser late.
+benches/logic.py`` on 2026-12-22 after commit a830a1b). Each is a decision of
+1 ps or less that reaches the synchroniser late, and one of them (late_5_8 at
+ss_hot) still misses with 600 ps from the clock to the code.
 
 After a coarse change from 3 to 4 the whole path is within 4 ps of its final
 delay after 1 ns and within 0.3 ps after 2 ns at ss_cold (schematic,
@@ -293,7 +296,9 @@ largest fine step                       at most 1.0 ps       1.139 ps at ss_hot 
 fine range over largest coarse step     at least 1.3         1.283 at ff_cold                  delay bench, CI run bb4b1ed
 drawn fine_delay alone, largest step    at most 1.0 ps       1.282 ps at ss_cold, 1.162 ps at  fine_steps bench, CI run bb4b1ed
                                                              ss_hot
-logic bench worst residual              at most 1.0 ps       1.13 ps in 4 of 368 case runs     logic bench, model, commit 45753e3
+logic bench worst residual              at most 1.0 ps       1.13 ps in 3 of 368 case runs     logic bench, model, after commit a830a1b
+controller setup slack, slow library    at least 0 ns        -0.238 ns                         bench flow, after commit a830a1b
+total power, macro and controller       at most 16 mW        14.90 + 2.63 = 17.53 mW at tt     search bench (CI run bb4b1ed) and bench flow
 stretch, largest fine step              at most 0.5 ps       missed at every corner but        delay bench, CI run bb4b1ed
                                                              ff_cold
 stretch, jitter                         at most 100 fs       missed at every corner            jitter bench, CI run bb4b1ed
@@ -305,9 +310,13 @@ converter's, beyond the 16 mW limit. The largest fine step and the fine range
 over the coarse step cannot both be met with this out_stage, whose delay grows
 as its input edge slows. The design notes give the figures of both.
 
-The controller's place-and-route rows (setup and hold slack at the slow and
-fast corners, routing violations, the controller's power and the macro's
-total power) have no figure yet, because the flow bench has not run.
+The controller meets setup at the fast library (0.192 ns), hold at both
+(0.214 and 0.077 ns) and has no routing or antenna violation, but it misses
+setup at the slow library, which is characterised at 125 C, and it draws
+2.63 mW at typical against the plan's 1.5 mW. The design notes give the
+attempts (section Controller short of 1 GHz at the slow library), and
+the controller's own page gives its paths (Search controller, section
+Results).
 
 Jitter estimate
 ---------------
