@@ -489,3 +489,17 @@ at the slow library, clock to code there and power at typical, all from
 
 Each ungated register costs about 0.06 mW, so the power target of 1.5 mW and
 the slow library's setup pull in opposite directions with this structure.
+
+Three more attempts were made on commit a830a1b and not kept. They register
+the start and load edge detection (a search then takes 149 cycles), give the
+saturation compare and the mean's loads two periods from registers that hold
+still for two slots, and copy the vote once more. The best of them gave
+-0.145 ns, 1.077 ns and 3.13 mW (7); with two periods also into the kept
+codes it gave -0.158 ns and 3.25 mW (8), and without their own gate
+-0.241 ns and 3.14 mW (9). The worst slack moved by about 0.1 ns between
+runs of the same intent as placement changed, and the remaining paths were
+two gate levels or less into or out of gated registers. Because the row
+still failed and the power rose by half a milliwatt, the controller of
+attempt 6 is kept. Closing the slow library likely needs the kept codes
+captured in the window's middle slots under the two-period rule and a
+lighter fanout of busy and the start logic, at more power again.

@@ -48,9 +48,10 @@ set_multicycle_path -setup 2 -from $reset_release -to [get_pins */RESET_B]
 set_multicycle_path -hold 1 -from $reset_release -to [get_pins */RESET_B]
 
 # Code outputs
-# code and swap drive the delay line's muxes and the crossbar. The logic bench
-# models the search with 1.17 ns from an edge at the clk pin to a new code at
-# these ports, tree included, so that bound replaces the one-period check.
+# code and swap drive the delay line's muxes and the crossbar. The 8-cycle window
+# was planned with at most 1.17 ns from an edge at the clk pin to a new code at
+# these ports, tree included, so that bound replaces the one-period check. The
+# logic and search benches take the flow's own figure.
 set code_ports [get_ports {code[*] swap}]
 set_output_delay 0.0 -clock clk $code_ports
 set_max_delay 1.17 -to $code_ports
