@@ -65,7 +65,8 @@ reference edge. To trim a channel:
 1. Hold rst_n low for at least two ctrl_clk cycles, then release it.
 2. Wait two ctrl_clk cycles for the reset synchroniser, then raise start and
    hold it high for at least four cycles. start can stay high until done.
-3. Wait for done. It rises 148 ctrl_clk cycles after start rises.
+3. Wait for done. The controller raises it on the 148th ctrl_clk edge
+   after start rises.
 4. Read code[8:0] and saturated. Reject the channel if saturated is set,
    because the reference edge then lies outside the range of the line.
 5. Store the code.
@@ -84,14 +85,13 @@ start to done                              148     search bench and logic bench
 total test time per channel                152     sum of the above, 152 ns at 1 GHz
 =========================================  ======  ==================================
 
-The search bench counted 148 cycles from start to done at every corner, and
-149 at ff_cold with the reference early (clean-clone CI run on commit
-bb4b1ed). It rounds the time from start's rise to done's rise up to whole
-nanoseconds, and that time includes the part of a cycle between start's rise
-and the next ctrl_clk edge.
-The logic bench gave a worst_cycles of 150, which is the reset case above,
-and 148 for every other search (``python3 benches/logic.py`` at commit
-45753e3, 2026-12-22).
+The search bench counted 149 cycles from start to done at every corner, and
+150 at ff_cold with the reference early (clean-clone CI run on commit f7015c9, 2026-12-22). It rounds the time
+from start's rise to done's rise up to whole nanoseconds, and that time
+includes the part of a cycle between start's rise and the next ctrl_clk edge
+and the controller's 1.115 ns from its clock to done. The logic bench gave a
+worst_cycles of 150, which is the reset case above, and 148 for every other
+search (same CI run).
 
 To load a stored code at power-up, release rst_n as above, drive code_in with
 the code, then raise load and hold it high for at least four ctrl_clk cycles.
@@ -150,9 +150,10 @@ settled, the arbiter has decided and the synchroniser has sampled the
 decision, all inside the window. The first link is the controller's own:
 
     Controller clock to code: 1.115 ns at the kit's slow library (1.08 V,
-    125 C) and 0.70 ns at the typical one, from the routed and extracted
-    controller (bench flow, ``python3 benches/flow.py`` on 2026-12-22 at
-    commit a830a1b). The SDC bounds it at 1.17 ns.
+    125 C), from the routed and extracted controller (bench flow in the
+    clean-clone CI run on commit f7015c9), and 0.70 ns at the typical
+    library, read from the same flow database outside the bench. The SDC
+    bounds it at 1.17 ns.
 
 The logic bench and the search bench both take the slow figure at every
 corner. The other
@@ -187,13 +188,13 @@ and 484 ps after the later edge at ss_cold and ss_hot (schematic, design
 notes, section Arbiter decisions before the sampling edge). The synchroniser
 samples about 730 ps after the compared edges at ss_cold. The bench reads
 early from 100 ps before ctrl_clk rises and read no compare wrong at any
-corner in the clean-clone CI run on commit bb4b1ed.
+corner in the clean-clone CI run on commit f7015c9.
 
 Bad inputs and mode changes
 ---------------------------
 
 The logic bench runs each of these cases with every parameter set, and every
-case ends as stated (``python3 benches/logic.py`` at commit 45753e3).
+case ends as stated (logic bench in the clean-clone CI run on commit f7015c9).
 
 =============================================  ===============================================
 Input                                          Result
@@ -224,11 +225,11 @@ Characteristics
 ---------------
 
 The figures in this table come from ``signoff run`` on both configurations in
-the clean-clone CI run on commit bb4b1ed. In every bench the fine buffer is
-its C-only extraction from the drawn layout, and every other block is a
-schematic with junction areas and estimated wire loads. That run predates the controller that has the reset
-synchroniser (commit 45753e3), so its search figures come from the earlier
-controller.
+the clean-clone CI run on commit f7015c9 (2026-12-22). In every bench the fine buffer is its C-only
+extraction from the drawn layout, and every other block is a schematic with
+junction areas and estimated wire loads. The search bench runs the
+controller's RTL in Icarus inside ngspice, with its code and swap 1.115 ns
+after each clock edge.
 
 =============================================  =========  =========  =========  =========  ==========
 Characteristic                                 tt         ss_cold    ss_hot     ff_cold    Bench
@@ -244,9 +245,9 @@ total range                                    176.0 ps   191.3 ps   198.6 ps   
 ref_in arrival that can be aligned (ps)        170 to     190 to     208 to     143 to     delay
                                                346        381        407        302
 smallest tail Vds less Vdsat                   230 mV     64.3 mV    57.9 mV    381 mV     delay
-residual, reference 30 ps early                0.700 ps   0.825 ps   0.150 ps   0.444 ps   search
-residual, reference 30 ps late                 0.547 ps   0.288 ps   0.351 ps   0.450 ps   search
-search length, early and late (cycles)         148, 148   148, 148   148, 148   149, 148   search
+residual, reference 30 ps early                0.697 ps   0.822 ps   0.148 ps   0.445 ps   search
+residual, reference 30 ps late                 0.545 ps   0.286 ps   0.351 ps   0.449 ps   search
+search length, early and late (cycles)         149, 149   149, 149   149, 149   150, 149   search
 power during the search                        14.90 mW   12.9 mW    12.8 mW    17.1 mW    search
 jitter at code (7, 63), estimate from .noise   347 fs     315 fs     448 fs     317 fs     jitter
 arbiter compares read wrong                    0          0          0          0          arbiter
@@ -277,10 +278,10 @@ fine range over largest coarse step, ff devices, 1.08 V, 85 C   1.449           
    :alt: Fine step against fine code at every corner
 
 Both plots are drawn from the delay bench's whole-path logs.
-``scripts/plot_delay.py`` drew the fine sweep and the coarse taps from the
-CI run on commit bb4b1ed. ``scripts/plot_fine_steps.py`` draws each fine step
-against its code with the specification's limits, and its footnote names the
-run it was drawn from.
+Both come from the clean-clone CI run on commit f7015c9. ``scripts/plot_delay.py`` draws the fine sweep and
+the coarse taps, and ``scripts/plot_fine_steps.py`` draws each fine step
+against its code with the specification's limits. Each footnote names the
+run.
 
 Rows not met
 ------------
@@ -291,17 +292,17 @@ signoff, and the macro is not signed off while any of them stands.
 ======================================  ===================  ================================  ===================================
 Row                                     Limit                Figure                            Source
 ======================================  ===================  ================================  ===================================
-jitter at code (7, 63)                  at most 150 fs       347 fs at tt, 448 fs at ss_hot    jitter bench, CI run bb4b1ed
-largest fine step                       at most 1.0 ps       1.139 ps at ss_hot                delay bench, CI run bb4b1ed
-fine range over largest coarse step     at least 1.3         1.283 at ff_cold                  delay bench, CI run bb4b1ed
-drawn fine_delay alone, largest step    at most 1.0 ps       1.282 ps at ss_cold, 1.162 ps at  fine_steps bench, CI run bb4b1ed
+jitter at code (7, 63)                  at most 150 fs       347 fs at tt, 448 fs at ss_hot    jitter bench, CI run f7015c9
+largest fine step                       at most 1.0 ps       1.139 ps at ss_hot                delay bench, CI run f7015c9
+fine range over largest coarse step     at least 1.3         1.283 at ff_cold                  delay bench, CI run f7015c9
+drawn fine_delay alone, largest step    at most 1.0 ps       1.282 ps at ss_cold, 1.162 ps at  fine_steps bench, CI run f7015c9
                                                              ss_hot
-logic bench worst residual              at most 1.0 ps       1.13 ps in 3 of 368 case runs     logic bench, model, after commit a830a1b
-controller setup slack, slow library    at least 0 ns        -0.238 ns                         bench flow, after commit a830a1b
-total power, macro and controller       at most 16 mW        14.90 + 2.63 = 17.53 mW at tt     search bench (CI run bb4b1ed) and bench flow
-stretch, largest fine step              at most 0.5 ps       missed at every corner but        delay bench, CI run bb4b1ed
+logic bench worst residual              at most 1.0 ps       1.13 ps in 3 of 368 case runs     logic bench, model, CI run f7015c9
+controller setup slack, slow library    at least 0 ns        -0.238 ns                         bench flow, CI run f7015c9
+total power, macro and controller       at most 16 mW        14.90 + 2.63 = 17.53 mW at tt     search and flow benches, CI run f7015c9
+stretch, largest fine step              at most 0.5 ps       missed at every corner but        delay bench, CI run f7015c9
                                                              ff_cold
-stretch, jitter                         at most 100 fs       missed at every corner            jitter bench, CI run bb4b1ed
+stretch, jitter                         at most 100 fs       missed at every corner            jitter bench, CI run f7015c9
 ======================================  ===================  ================================  ===================================
 
 The jitter row stays open after three recorded attempts, because closing it
@@ -327,8 +328,8 @@ clk_in, integrates each gain stage's own device noise at its own node to
 10 GHz, and divides it by that node's slope on the edge at code (7, 63). The
 stages add as a root sum of squares.
 
-At tt (``signoff sim signoff/skew_trim.toml jitter --corner tt --samples 0``
-at commit 45753e3, 2026-12-22, fine buffer extracted, other blocks schematic):
+At tt (jitter bench in the clean-clone CI run on commit f7015c9, fine buffer extracted, other blocks
+schematic):
 
 ===========================  ===========  =============  ===========
 Stage                        Noise (uV)   Slope (mV/ps)  Jitter (fs)
@@ -355,10 +356,9 @@ total                                                    346.7
 
 The line's stages all carry about the same noise, and their jitter grows
 along the line because the edge slows from 11.1 to 4.6 mV/ps. At ss_hot the
-CI run on commit bb4b1ed gave 448 fs in all, with 152 fs from the fine buffer
-and 310 fs from out_stage's converter, and the line gave 253 fs in the
-earlier attempts with the same line cells (design notes, section Jitter
-attempts).
+same run gave 448 fs in all, with 253 fs from the line, 152 fs from the
+fine buffer and 310 fs from out_stage's converter pair. The plot shows every
+stage at every corner.
 
 .. image:: jitter.png
    :alt: Jitter by stage at code (7, 63), estimate from .noise

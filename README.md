@@ -17,7 +17,7 @@ This hard macro moves one channel's 1 GHz sample edge of a two-way time-interlea
 
 ## Results
 
-All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit bb4b1ed (CI passed with SIGNOFF OPEN on both configurations). The line, muxes, out_stage, arbiter and bias cells are schematics (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), and fine_delay is its C-only extraction from the drawn layout in every bench. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs).
+All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit f7015c9 on 2026-12-22 (CI passed with SIGNOFF OPEN on both configurations). The line, muxes, out_stage, arbiter and bias cells are schematics (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), and fine_delay is its C-only extraction from the drawn layout in every bench. The controller's figures come from the stock OpenROAD flow on its routed and extracted layout, and the logic bench's from the controller's RTL around the real-number model. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -26,28 +26,38 @@ All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit 
 | fine range over largest coarse step | at least 1.3 | 1.811 | 2.391 | 2.401 | 1.283 | open at ff_cold |
 | same, at ff devices, 1.08 V, 85 C (own row) | at least 1.3 | | | | 1.449 | met |
 | total range | at least 80 ps | 176.0 | 191.3 | 198.6 | 159.3 | met |
-| residual, reference 30 ps early | at most 1 ps | 0.700 | 0.825 | 0.150 | 0.444 | met (function_tt met) |
-| residual, reference 30 ps late | at most 1 ps | 0.547 | 0.288 | 0.351 | 0.450 | met |
-| search length, early and late | at most 160 cycles | 148, 148 | 148, 148 | 148, 148 | 149, 148 | met |
+| residual, reference 30 ps early | at most 1 ps | 0.697 | 0.822 | 0.148 | 0.445 | met (function_tt met) |
+| residual, reference 30 ps late | at most 1 ps | 0.545 | 0.286 | 0.351 | 0.449 | met |
+| search length, early and late | at most 160 cycles | 149, 149 | 149, 149 | 149, 149 | 150, 149 | met |
 | mismatch, 16 samples at ss_cold: fine steps | 0.1 to 1.2 ps | | 0.652 to 1.027 | | | met |
 | mismatch, 16 samples at ss_cold: fine range over coarse step | at least 1.1 | | 1.771 to 2.343 | | | met |
 | jitter at code (7, 63), estimate from .noise | at most 150 fs (stretch 100) | 347 | 315 | 448 | 317 | open |
-| power during the search | at most 16 mW at tt | 14.90 | | | | met |
+| power of the macro during the search | at most 16 mW at tt | 14.90 | | | | met |
 | replica-bias phase margin | at least 60 deg | 80.0 | 79.1 | 82.2 | 79.1 | met |
 | bias settling after the later ramp | at most 1000 ns | 0 | 0 | 0 | 0 | met |
 | tail headroom (own row) | at least 50 mV | 230 | 64.3 | 57.9 | 381 | met |
 | arbiter compares read wrong at the controller's sampling edge (own row) | 0 | 0 | 0 | 0 | 0 | met |
-| drawn fine_delay alone: largest fine step (fine_steps bench) | at most 1.0 ps | 0.878 | 1.282 | 1.162 | 0.565 | open at ss_cold, ss_hot |
+| model against the whole macro at five codes, largest difference | at most 1 ps | 0.531 | 0.708 | 0.897 | 0.529 | met |
+| logic bench: worst residual over 92 cases, each parameter set | at most 1 ps | 1.131 (worst of the four sets) | | | | open |
+| logic bench: longest search, unknown outputs after reset | at most 160 cycles, 0 | 150, 0 | | | | met |
+| controller setup slack, slow and fast libraries | at least 0 ns | -0.238, 0.192 | | | | open at slow |
+| controller hold slack, slow and fast libraries | at least 0 ns | 0.214, 0.077 | | | | met |
+| controller route and antenna violations | 0 | 0 | | | | met |
+| controller power at the search's activity | at most 16 mW | 2.63 | | | | met |
+| total power, macro and controller (goal) | at most 16 mW | 17.53 | | | | open |
+| drawn fine_delay alone: largest fine step (fine_steps bench) | at most 1.0 ps | 0.877 | 1.281 | 1.162 | 0.565 | open at ss_cold, ss_hot |
 
-fine_delay passes DRC and LVS (4245 um2), and both planted faults (an MSB unit drawn on the fine[4] line, and a 2p wire load on the replica's vrep node) turn a passing check into a failing one. The largest fine step and fine_over_coarse cannot both be met with this out_stage, whose delay depends on its input edge rate, and the jitter row is open after three recorded attempts; the design notes give the figures and what would close them. vbn reaches its 2 % band around the closed loop's operating point before the later ramp ends in both power-up orders, so the settling figure is 0 ns. ![Fine sweep and coarse taps at every corner](doc/delay.png) ![Layout of fine_delay](doc/fine_delay_layout.png)
+fine_delay passes DRC and LVS (4245 um2). Three of the four planted faults turn a passing check into a failing one: an MSB unit drawn on the fine[4] line (layout), a 2p wire load on the replica's vrep node (bias_loop), and coarse bits 0 and 1 swapped at the top cell's buffers, which the model bench's whole-macro check catches. The fourth, a vote computed in one cycle from the raw samples, deepens the controller's vote path, but it cannot count as caught while setup at the slow library fails without it. The largest fine step and fine_over_coarse cannot both be met with this out_stage, whose delay depends on its input edge rate, and the jitter row is open after three recorded attempts. The controller misses setup at the kit's slow library (1.08 V, 125 C) after nine recorded attempts, and it draws 2.63 mW against the plan's 1.5 mW, so the macro and the controller together draw 17.5 mW. The design notes give the figures and what would close each of these. vbn reaches its 2 % band around the closed loop's operating point before the later ramp ends in both power-up orders, so the settling figure is 0 ns.
 
-The delay plot is made by `scripts/plot_delay.py` from the delay bench's logs of the same run, and the layout picture by `layout/plot.py` (`make doc/fine_delay_layout.png`).
+![Fine sweep and coarse taps at every corner](doc/delay.png) ![Fine step against code at every corner](doc/fine_steps.png) ![Jitter by stage at every corner](doc/jitter.png) ![Layout of fine_delay](doc/fine_delay_layout.png)
 
-The real-number model of delay against code (`model/skew_trim_model.sv`, see [doc/model.rst](doc/model.rst)) is fitted by the model bench on the main path at each corner and checked against the whole macro at five codes that no fit uses: its largest difference was 0.53, 0.71, 0.90 and 0.53 ps at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/skew_trim.toml model` at each corner on 2026-12-22, extracted fine buffer, before the CI run above was repeated, so not yet in a CI run). The logic bench runs the controller in Icarus around the model with those four parameter sets: 148 cycles at most, no unknown output after reset, and a worst residual of 1.13 ps, which misses 1 ps in cases whose small decisions reach the synchroniser late; 21 of its 368 case runs miss and are listed. The controller rebuilt for 1 GHz and its OpenROAD flow are not landed yet. Every open row and missing part is listed, with its reason, in `signoff/pending`, which CI prints. Each block's cell bench was also run at the crossings outside the locked corners; see [doc/crossings.rst](doc/crossings.rst).
+The delay, fine-step and jitter plots are made by `scripts/plot_delay.py`, `scripts/plot_fine_steps.py` and `scripts/plot_jitter.py` from the bench logs of the same CI run (for example `python3 scripts/plot_jitter.py build/signoff/skew_trim --run-name "..."`), and the layout picture by `layout/plot.py` (`make doc/fine_delay_layout.png`).
+
+The real-number model of delay against code (`model/skew_trim_model.sv`, see [doc/model.rst](doc/model.rst)) is fitted by the model bench on the main path at each corner and checked against the whole macro at five codes that no fit uses. The logic bench runs the controller in Icarus around the model with the four parameter sets (`make model-params` writes them from the model bench's logs): three of its 368 case runs miss 1 ps, each a decision of 1 ps or less that reaches the synchroniser late, and they are listed in its log. The controller and its flow are described in [doc/controller.rst](doc/controller.rst). Every open row is listed, with its reason, in `signoff/pending`, which CI prints. Each block's cell bench was also run at the crossings outside the locked corners; see [doc/crossings.rst](doc/crossings.rst).
 
 ## Run time
 
-That run of `.ci/run` took 52 minutes on 8 cores, with 325.5 minutes of user and 1.7 minutes of system CPU time, which is over the project's 200-minute CPU budget: a 2-core machine would need about 165 minutes and be stopped at 120. The benches' own time, summed over corners and samples from their run folders, was about 197 minutes for delay (21 runs of 7 to 11 minutes: four corners, the ff crossing and 16 mismatch samples, each a 111 ns transient of the whole macro), 125 minutes for search (8 runs of up to 17 minutes), 13 for fine_steps, 12 for jitter, 11 for arbiter, 6 for startup and under 2 for bias_loop and the planted fault. These wall-clock sums ran eight at a time and exceed the CPU total. The whole-path fine sweep in every mismatch sample and the extracted bank's 126 switches and 52 finger devices are what the run spends most on; this is listed in `signoff/pending`.
+That run of `.ci/run` took 33 minutes 48 seconds on 8 cores, with 203.5 minutes of user and 1.7 minutes of system CPU time, which is just over the project's 200-minute CPU budget: a 2-core machine would need about 105 minutes, under the 120-minute stop. The ngspice runs' own elapsed times, summed over corners and samples from the run folders, were about 109 minutes for delay (21 runs: four corners, the ff crossing and 16 mismatch samples, each a 111 ns transient of the whole macro) and 91 for search (8 runs), and 11.5 for model (12 runs); these ran side by side and exceed their CPU time. Bench flow took 134 CPU seconds, bench logic 3, and the planted faults 347 seconds of wall time together. Measured alone at tt on 2026-12-22, the search bench took 9.9 CPU minutes for both trims and the model bench about 2.
 
 ## What you need
 
@@ -63,7 +73,7 @@ That run of `.ci/run` took 52 minutes on 8 cores, with 325.5 minutes of user and
 | Python 3 with pytest (and matplotlib for the plot scripts) | bench scripts and their tests |
 | IHP SG13G2 under `PDK_ROOT` | devices, corners and standard cells |
 
-`make` netlists the cells, draws fine_delay and runs the trim search at typical, with the reference 30 ps early and 30 ps late side by side, and prints the bench's log as it runs (11 minutes 22 seconds and 22 CPU minutes on a clean clone on 2026-12-22, residuals 0.70 and 0.55 ps in 148 cycles). `make layout` draws fine_delay into build/gds/. `make check` runs the own tests, draws the layout, and then runs `signoff run` on every configuration in `signoff/`, and prints the open items. `scripts/crossings` runs every cell bench at the crossings. `.ci/run` installs what is missing and calls `make check`. While you design, `signoff sim signoff/skew_trim.toml BENCH --corner tt --samples 0` runs one bench, and `scripts/dev_sim CORNER DECK` runs a cell bench from `benches/cells/`.
+`make` netlists the cells, draws fine_delay and runs the trim search at typical, with the reference 30 ps early and 30 ps late side by side, and prints the bench's log, with each code the search tries, as it runs. The trim alone took 5 minutes of wall time and 9.9 CPU minutes (`signoff sim` of bench search at tt on 2026-12-22, before the controller's output delay came from the flow), and the CI run above gave residuals of 0.70 and 0.54 ps in 149 cycles at tt. `make layout` draws fine_delay into build/gds/, and `make flow` runs the controller through the OpenROAD flow (about 2 CPU minutes). `make check` runs the own tests, draws the layout, and then runs `signoff run` on every configuration in `signoff/`, and prints the open items. `scripts/crossings` runs every cell bench at the crossings. `.ci/run` installs what is missing and calls `make check`. While you design, `signoff sim signoff/skew_trim.toml BENCH --corner tt --samples 0` runs one bench, and `scripts/dev_sim CORNER DECK` runs a cell bench from `benches/cells/`.
 
 The project needs `signoff` and is judged by it. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that `signoff/pending` lists, and the macro is not signed off while any row stands there.
 
