@@ -511,9 +511,10 @@ To cut the CI run's CPU time, the search bench at tt was run once with
 trapezoidal integration and a 10 ps step in place of gear with 5 ps
 (``signoff sim`` of bench search at tt on 2026-12-22, not committed). It
 took 7.8 CPU minutes against 9.9, but the residuals moved from 0.697 and
-0.545 ps to 0.218 and 0.653 ps, because the last compares of a search sit
-within a fraction of a picosecond of the arbiter's threshold and the ending
-code changed by one fine step. A 40 ns whole-path run had earlier shown
+0.545 ps to 0.218 and 0.653 ps. The early trim ended one fine step higher
+(code 2/23 against 2/22), because its last compares sit within a fraction of
+a picosecond of the arbiter's threshold, and the late trim ended at the same
+code (5/20) with its skew measured 0.11 ps apart. A 40 ns whole-path run had earlier shown
 gear with 5 ps about 0.3 to 0.5 ps above gear with 2.5 ps. The residual
 figures therefore carry about half a picosecond of numerical uncertainty,
 and the benches keep gear with 5 ps.
