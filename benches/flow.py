@@ -66,30 +66,27 @@ def path_fields(block, name):
     return found
 
 
+def corner_paths(text, corner, name):
+    """Fields of every path of a report, each checked to be at the corner asked for."""
+    found = [path_fields(block, name) for block in paths(text, name)]
+    for path in found:
+        if path["corner"] != corner:
+            raise FlowError(f"{name}: path at corner {path['corner']}, expected {corner}")
+    return found
+
+
 def worst_slack(text, corner, name):
     """Least slack over every path of a report at one corner, and that path."""
-    worst = None
-    for block in paths(text, name):
-        found = path_fields(block, name)
-        if found["corner"] != corner:
-            raise FlowError(f"{name}: path at corner {found['corner']}, expected {corner}")
-        if worst is None or found["slack"] < worst["slack"]:
-            worst = found
-    return worst
+    return min(corner_paths(text, corner, name), key=lambda path: path["slack"])
 
 
 def clock_to_code(text, corner, name):
     """Latest arrival at code or swap, counted from the clock edge at clk."""
-    worst = None
-    for block in paths(text, name):
-        found = path_fields(block, name)
-        if found["corner"] != corner:
-            raise FlowError(f"{name}: path at corner {found['corner']}, expected {corner}")
-        if not CODE_PORTS.fullmatch(found["endpoint"].split()[0]):
-            raise FlowError(f"{name}: path ends at {found['endpoint']}, not at code or swap")
-        if worst is None or found["arrival"] > worst["arrival"]:
-            worst = found
-    return worst
+    found = corner_paths(text, corner, name)
+    for path in found:
+        if not CODE_PORTS.fullmatch(path["endpoint"].split()[0]):
+            raise FlowError(f"{name}: path ends at {path['endpoint']}, not at code or swap")
+    return max(found, key=lambda path: path["arrival"])
 
 
 def drc_count(report, log, name):

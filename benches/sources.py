@@ -22,10 +22,10 @@ def reference_current(node):
     return f"iiref vdd iref_src dc 50u\nriref iref_src {node} 50"
 
 
-def clk_out_load(swap="0"):
-    """The macro's load on clk_out: the arbiter with ref_clk, and the output inverter into its wire and dummy."""
+def clk_out_load():
+    """The macro's load on clk_out: the arbiter with ref_clk and swap low, and the output inverter into its wire and dummy."""
     return "\n".join([
-        f"xarb clk_out ref_clk {swap} vdd early vdd 0 arbiter",
+        "xarb clk_out ref_clk 0 vdd early vdd 0 arbiter",
         "xload clk_load clk_out vdd 0 sg13g2_inv_2",
         "xwire clk_load 0 cparasitic c=10f",
         "xdummy clk_dummy clk_load vdd 0 sg13g2_inv_1",
