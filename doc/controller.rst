@@ -178,7 +178,8 @@ run ``python3 benches/flow.py`` of 2026-12-22 on the work tree after commit
 78c73b2, with the controller as described here. The run took 125 s of CPU
 time (108 s user, 17 s system) and 93 s of wall time on two threads. The
 routed block has 106 registers, 17 clock gates, 5 clock buffers and 107
-buffers from timing repair, in 9103 um2 of cells.
+buffers from timing repair, in 9103 um2 of cells. Bench flow in the clean-clone
+CI run on commit f7015c9 gave the same figures.
 
 =======================  ===========  ========  ===================================
 Figure                   Value        Target    Library
