@@ -10,8 +10,9 @@ import measure
 import sources
 import spicerun
 
-# The bias loop settles from the operating point within a few cycles; code 0 is held through them.
-FIRST_EDGE_NS = 5.0
+# The replica loop takes about 30 ns to recover from the start of the clocks (1.3 ps of
+# delay at ss_hot), so code 0 is held until it has, and the sweep reads settled steps.
+FIRST_EDGE_NS = 35.0
 CODES = 64
 OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the blocks' own runs give the model's parameters, the whole path checks it."""
+"""Model bench: the macro at some codes gives the model's parameters, and at five others checks it."""
 
 import math
 import re
@@ -17,23 +17,35 @@ sys.path.insert(0, str(spicerun.ROOT / "scripts"))
 import model_params  # noqa: E402
 
 OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
-FIRST_EDGE_NS = 5.0
 TAPS = 8
 
-# Reference edge after the clock's, in both the main-path run and the whole path
+# Holds
+# The first code runs from the operating point until the replica loop has recovered from the
+# start of the clocks (1.3 ps of delay at ss_hot, time constant about 13 ns). A coarse change is
+# held until the mux tails have taken their new bias, whose slow part has a time constant of
+# about 10 ns. A check code follows its tap by a fine change and is held a few cycles more, so
+# that its drift can be read. Every delay that the fit or the check uses is read on the last
+# edge of its hold.
+SETTLE_NS = 55.0
+COARSE_SETTLE_NS = 22.0
+CHECK_HOLD_NS = 6.0
+DRIFT_WINDOW_NS = 4.0
+EARLY_EDGES = 4
+
+# Reference edge after the clock's
 REFERENCE_DELAY_NS = 0.1
 
-# Fine code of the main-path run, away from both ends of the bank
-LINE_FINE = 32
+# Fine code at which every tap is read, away from both ends of the bank
+TAP_FINE = 32
 
 # Fine codes of the fine law's fit at tap 7: each bit alone and the whole bank, in an order
 # that opens few switches at a time
 FIT_TAP = 7
-FIT_CODES = [32, 63, 0, 1, 2, 4, 8, 16]
+FIT_CODES = [63, 0, 1, 2, 4, 8, 16]
 
-# Whole-path codes that no fit uses, both sides of the (3, 4) boundary among them
-# The taps are fitted at fine code 32 and the fine law on the fine block alone, so no fit
-# sees a whole-path code or any tap at fine code 0.
+# Codes that no fit uses, both sides of the (3, 4) boundary among them
+# The taps are fitted at fine code 32 and the fine law at tap 7 alone, so the check codes
+# test the fine law at other taps and the tap table at other fine codes.
 CHECK_CODES = [(1, 21), (3, 63), (4, 0), (5, 42), (7, 10)]
 
 # Skews of the arbiter's decision-time run, in ps, the later edge alternating
@@ -45,58 +57,66 @@ LOAD_W_UM = 2.0
 LOAD_L_UM = 2.3
 
 
-def line_schedule():
-    """Taps 0 to 7 at fine code LINE_FINE, then the fine fit codes at FIT_TAP.
+def sequence():
+    """Codes in the order read: each tap at TAP_FINE followed by its check codes, then the fine fit codes.
 
-    Returns the codes, their changes and the measured edges in ns. Each code follows the delay
-    bench's holds: four cycles after a coarse change, else one, or two where three or more
-    switches open.
+    Every check code is reached from its own tap by a fine change, so the whole run takes one
+    coarse change a tap. The check code at FIT_TAP comes after the fine fit codes.
     """
-    codes = [(tap, LINE_FINE) for tap in range(TAPS)] + [(FIT_TAP, fine) for fine in FIT_CODES[1:]]
-    changes, edges = [(0.0, codes[0])], [FIRST_EDGE_NS]
+    order = []
+    for tap in range(TAPS):
+        order.append((tap, TAP_FINE))
+        if tap != FIT_TAP:
+            order += [code for code in CHECK_CODES if code[0] == tap]
+    order += [(FIT_TAP, fine) for fine in FIT_CODES]
+    order += [code for code in CHECK_CODES if code[0] == FIT_TAP]
+    return order
+
+
+def schedule():
+    """Changes, settled edges, drift edges and early edges of the sequence, in ns.
+
+    The first code is read at SETTLE_NS, a coarse change COARSE_SETTLE_NS after the edge before
+    it, a check code CHECK_HOLD_NS after, and a fine fit code after the delay bench's hold. A code
+    changes half a cycle after the edge that read the one before it. Each check code is also read
+    DRIFT_WINDOW_NS before its settled edge, and each coarse change on its first EARLY_EDGES edges.
+    """
+    codes = sequence()
+    changes, edges = [(0.0, codes[0])], [SETTLE_NS]
     for before, code in zip(codes, codes[1:]):
         changes.append((edges[-1] + 0.5, code))
-        edges.append(edges[-1] + delay.hold_ns(before[0] << 6 | before[1], code[0] << 6 | code[1]))
-    return codes, changes, edges
+        if before[0] != code[0]:
+            hold = COARSE_SETTLE_NS
+        elif code in CHECK_CODES:
+            hold = CHECK_HOLD_NS
+        else:
+            hold = delay.hold_ns(before[0] << 6 | before[1], code[0] << 6 | code[1])
+        edges.append(edges[-1] + hold)
+    settled = dict(zip(codes, edges))
+    drift = [settled[code] - DRIFT_WINDOW_NS for code in CHECK_CODES]
+    early = [[time + 0.5 + cycle for cycle in range(EARLY_EDGES)]
+             for (time, code), before in zip(changes[1:], codes) if code[0] != before[0]]
+    return codes, changes, edges, drift, early
 
 
-def line_deck():
-    """Main path with the code at coarse_delay's and fine_delay's own buffers, loaded as in the macro.
+def whole_deck():
+    """The macro through the sequence, each code read settled, the check codes also a while before.
 
-    The reference path is the macro's too, because the arbiter's input load on clk_out depends
-    on how long before the main edge the reference edge came (about 1 ps at tt).
+    ctrl_clk rises about half a cycle after ref_clk, so its measure waits 0.7 ns past the trigger's start.
     """
-    _, changes, edges = line_schedule()
-    coarse = [(time, code[0]) for time, code in changes]
-    fine = [(time, code[1]) for time, code in changes]
+    _, changes, edges, drift, early = schedule()
+    changes = [(time, (coarse << 6) | fine) for time, (coarse, fine) in changes]
+    first = edges[0]
     return f"""
 {OPTIONS}
-vdd vdd 0 {{vdd}}
-{sources.cml_clock("clk", "in_p", "in_n")}
-{sources.reference_current("iref")}
-{sources.pwl_bits("coarse", "coarse", 3, coarse)}
-{sources.pwl_bits("fine", "fine", 6, fine)}
-xb2 c2 coarse2 vdd 0 sg13g2_buf_1
-xb1 c1 coarse1 vdd 0 sg13g2_buf_1
-xb0 c0 coarse0 vdd 0 sg13g2_buf_1
-{chr(10).join(f"xb{bit + 3} f{bit} fine{bit} vdd 0 sg13g2_buf_16" for bit in range(6))}
-xbias iref vbn vbn vdd 0 replica_bias
-xmux_bias vbn vbm vdd 0 mux_bias
-xin in_p in_n t0_p t0_n vbn vdd 0 input_buffer
-xcoarse t0_p t0_n coarse_p coarse_n c2 c1 c0 vbn vbm vdd 0 coarse_delay
-xfine coarse_p coarse_n fine_p fine_n f5 f4 f3 f2 f1 f0 vbn vdd 0 fine_delay
-xout fine_p fine_n clk_out vbn vdd 0 out_stage
-{sources.clk_out_load()}
-{sources.cml_clock("ref", "ref_p", "ref_n", REFERENCE_DELAY_NS)}
-xref ref_p ref_n ref_clk vbn vdd 0 out_stage
-xctrl_clk clk_early ref_clk vdd 0 sg13g2_inv_2
-xearly_wire clk_early 0 cparasitic c=10f
-xctrl_delay1 clk_late_b clk_early vdd 0 sg13g2_inv_1
-xctrl_delay2 ctrl_clk clk_late_b vdd 0 sg13g2_inv_2
-xctrl_wire ctrl_clk 0 cparasitic c=10f
-.save in_p clk_out
+{sources.macro(changes, REFERENCE_DELAY_NS)}
+.save in_p ref_p clk_out ref_clk ctrl_clk
 .tran 5p {edges[-1] + 0.8:.1f}n
 {delay.edge_measures(edges, "clk_out")}
+{delay.edge_measures(drift, "clk_out", "drift")}
+{chr(10).join(delay.edge_measures(times, "clk_out", f"early{index}_") for index, times in enumerate(early))}
+.meas tran reference trig v(ref_p) val={{vdd-0.15}} rise=1 td={first - 0.2}n targ v(ref_clk) val={{vdd/2}} rise=1 td={first - 0.2}n
+.meas tran ctrl_clk trig v(ref_clk) val={{vdd/2}} rise=1 td={first - 0.2}n targ v(ctrl_clk) val={{vdd/2}} rise=1 td={first + 0.5}n
 """
 
 
@@ -157,28 +177,6 @@ vb_source b_source 0 pwl(0 {{vdd}} {' '.join(b_points)})
 """
 
 
-def whole_deck():
-    """The macro at the check codes, each held four cycles; every edge of every hold is measured.
-
-    ctrl_clk rises about half a cycle after ref_clk, so its measure waits 0.7 ns past the trigger's start.
-    """
-    codes = [(coarse << 6) | fine for coarse, fine in CHECK_CODES]
-    changes, edges = [(0.0, codes[0])], [FIRST_EDGE_NS]
-    for code in codes[1:]:
-        changes.append((edges[-1] + 0.5, code))
-        edges += [edges[-1] + cycle for cycle in range(1, 5)]
-    stop = edges[-1] + 0.8
-    return f"""
-{OPTIONS}
-{sources.macro(changes, REFERENCE_DELAY_NS)}
-.save in_p ref_p clk_out ref_clk ctrl_clk
-.tran 5p {stop:.1f}n
-{delay.edge_measures(edges, "clk_out")}
-.meas tran reference trig v(ref_p) val={{vdd-0.15}} rise=1 td={FIRST_EDGE_NS - 0.2}n targ v(ref_clk) val={{vdd/2}} rise=1 td={FIRST_EDGE_NS - 0.2}n
-.meas tran ctrl_clk trig v(ref_clk) val={{vdd/2}} rise=1 td={FIRST_EDGE_NS - 0.2}n targ v(ctrl_clk) val={{vdd/2}} rise=1 td={FIRST_EDGE_NS + 0.5}n
-"""
-
-
 def fine_law(load_ohm, unit_ff, delays):
     """FINE_A and FINE_B of t(f) = R C f (A + B f / 63), least squares over the fit codes.
 
@@ -221,11 +219,11 @@ def decision_law(settles):
 def settle_tau(changes):
     """Time constant of the delay's approach after a coarse change, from the largest change.
 
-    changes is a list of four delays each, the edges 0.5, 1.5, 2.5 and 3.5 ns after the change.
-    The last edge counts as settled, and the first two give the time constant.
+    changes is a list of delays for each change: edges from 0.5 ns after it, one a cycle, and
+    last the settled delay. The first two edges against the settled delay give the time constant.
     """
-    worst = max(changes, key=lambda edges: abs(edges[0] - edges[3]))
-    first, second = worst[0] - worst[3], worst[1] - worst[3]
+    worst = max(changes, key=lambda edges: abs(edges[0] - edges[-1]))
+    first, second = worst[0] - worst[-1], worst[1] - worst[-1]
     if first == 0 or second == 0 or (first > 0) != (second > 0) or abs(second) >= abs(first):
         raise measure.MeasureError(f"no exponential approach in {worst}")
     return 1000.0 / math.log(first / second)
@@ -275,15 +273,19 @@ def main():
     header, netlist, folder = spicerun.environment()
     started = time.time()
     try:
-        # Main path at every tap
-        codes, _, _ = line_schedule()
-        print(f"line: main path at taps 0 to 7 with fine code {LINE_FINE}, then fine codes {FIT_CODES} at tap {FIT_TAP}",
-              flush=True)
-        found = spicerun.run(spicerun.deck("model, main path", line_deck(), header, netlist, levels=("coarse_delay",)),
-                             folder, "line")
-        line = dict(zip(codes, (found[f"delay{index}"] * 1e12 for index in range(len(codes)))))
-        taps = [line[(tap, LINE_FINE)] for tap in range(TAPS)]
-        fine = {code: line[(FIT_TAP, code)] - line[(FIT_TAP, 0)] for code in FIT_CODES}
+        # Whole macro through the taps, the check codes and the fine fit codes
+        codes, changes, _, _, _ = schedule()
+        print(f"whole: macro at taps 0 to 7 with fine code {TAP_FINE}, check codes {CHECK_CODES}, "
+              f"fine codes {FIT_CODES} at tap {FIT_TAP}", flush=True)
+        whole = spicerun.run(spicerun.deck("model, whole macro", whole_deck(), header, netlist), folder, "whole")
+        read = dict(zip(codes, (whole[f"delay{index}"] * 1e12 for index in range(len(codes)))))
+        taps = [read[(tap, TAP_FINE)] for tap in range(TAPS)]
+        fine = {code: read[(FIT_TAP, code)] - read[(FIT_TAP, 0)] for code in [TAP_FINE] + FIT_CODES}
+        transistors = {code: read[code] for code in CHECK_CODES}
+        drift = [abs(transistors[code] - whole[f"drift{index}"] * 1e12) for index, code in enumerate(CHECK_CODES)]
+        coarse_changes = [code for (_, code), before in zip(changes[1:], codes) if code[0] != before[0]]
+        approach = [[whole[f"early{index}_{cycle}"] * 1e12 for cycle in range(EARLY_EDGES)] + [read[code]]
+                    for index, code in enumerate(coarse_changes)]
 
         # Load resistor and bank unit
         print("passives: load resistor and bank unit", flush=True)
@@ -293,8 +295,8 @@ def main():
         # Fine law
         params["FINE_A"], params["FINE_B"] = fine_law(params["R_LOAD_OHM"], params["C_UNIT_FF"], fine)
 
-        # Taps less the fine law at the line's fine code
-        params["INSERTION_PS"] = taps[0] - fine_ps(params, LINE_FINE)
+        # Taps less the fine law at the taps' fine code
+        params["INSERTION_PS"] = taps[0] - fine_ps(params, TAP_FINE)
         for index in range(1, TAPS):
             params[f"TAP{index}_PS"] = taps[index] - taps[index - 1]
 
@@ -311,15 +313,10 @@ def main():
         # bench; the model takes none, and the logic bench injects offsets across the tolerance.
         params["OFFSET_PS"] = 0.0
 
-        # Whole path at the check codes
-        print(f"whole: macro at codes {CHECK_CODES}", flush=True)
-        found = spicerun.run(spicerun.deck("model, whole path at the check codes", whole_deck(), header, netlist), folder, "whole")
-        delays = [found[f"delay{index}"] * 1e12 for index in range(1 + 4 * (len(CHECK_CODES) - 1))]
-        holds = [delays[1 + 4 * index:5 + 4 * index] for index in range(len(CHECK_CODES) - 1)]
-        transistors = dict(zip(CHECK_CODES, [delays[0]] + [hold[-1] for hold in holds]))
-        params["REFERENCE_PS"] = found["reference"] * 1e12
-        params["CTRL_CLK_PS"] = found["ctrl_clk"] * 1e12
-        params["SETTLE_TAU_PS"] = settle_tau(holds)
+        # Reference path, controller clock and the line's approach after a coarse change
+        params["REFERENCE_PS"] = whole["reference"] * 1e12
+        params["CTRL_CLK_PS"] = whole["ctrl_clk"] * 1e12
+        params["SETTLE_TAU_PS"] = settle_tau(approach)
 
         for name, value in params.items():
             print(f"model parameter {name} = {value:.6g}")
@@ -334,8 +331,11 @@ def main():
               f"difference {model[code] - transistors[code]:+.3f} ps")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice and Icarus CPU time {used.ru_utime + used.ru_stime:.1f} s, wall {time.time() - started:.1f} s")
+    for code, moved in zip(CHECK_CODES, drift):
+        print(f"code {code}: moved {moved:.3f} ps over the last {DRIFT_WINDOW_NS:g} ns of its hold")
     print(f"largest difference at {worst}")
     print(f"error_ps = {error:.6g}")
+    print(f"check_drift_ps = {max(drift):.6g}")
 
 
 if __name__ == "__main__":

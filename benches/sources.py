@@ -23,9 +23,15 @@ def reference_current(node):
 
 
 def clk_out_load():
-    """The macro's load on clk_out: the arbiter with ref_clk and swap low, and the output inverter into its wire and dummy."""
+    """The macro's load on clk_out: the arbiter with ref_clk and swap low, and the output inverter into its wire and dummy.
+
+    The swap lines come through the macro's own buffer and inverter, because the reference
+    edge kicks the crossbar's gates through them and moves clk_out (0.66 ps at tap 1, ss_hot).
+    """
     return "\n".join([
-        "xarb clk_out ref_clk 0 vdd early vdd 0 arbiter",
+        "xarb clk_out ref_clk swap_i swap_b early vdd 0 arbiter",
+        "xswap swap_i 0 vdd 0 sg13g2_buf_1",
+        "xswap_b swap_b swap_i vdd 0 sg13g2_inv_1",
         "xload clk_load clk_out vdd 0 sg13g2_inv_2",
         "xwire clk_load 0 cparasitic c=10f",
         "xdummy clk_dummy clk_load vdd 0 sg13g2_inv_1",

@@ -12,12 +12,15 @@ import jitter  # noqa: E402
 import measure  # noqa: E402
 
 
-def test_schedule_holds_coarse_codes_four_cycles_and_fine_codes_one_or_two():
+def test_schedule_holds_taps_four_cycles_the_last_tap_until_settled_and_fine_codes_one_or_two():
     codes, changes, edges = delay.schedule()
     assert codes[:8] == [tap << 6 for tap in range(8)]
     assert codes[8:] == [(7 << 6) | fine for fine in range(1, 64)]
     holds = [later - earlier for earlier, later in zip(edges, edges[1:])]
-    assert holds[:7] == [4.0] * 7
+    assert holds[:6] == [4.0] * 6
+    assert holds[6] == delay.SWEEP_START_HOLD_NS
+    # The sweep starts once the replica loop and the mux tails have settled
+    assert edges[7] >= 50.0 and holds[6] >= 20.0
     fine = holds[7:]
     # A fine code is held two cycles exactly where the change opens three or more units
     assert [fine[code - 1] for code in (4, 8, 16, 32, 48)] == [2.0] * 5
@@ -50,6 +53,23 @@ def test_schedule_changes_each_code_half_a_cycle_after_the_last_edge_of_the_one_
     assert changes[0] == (0.0, 0)
     for (time, _), edge in zip(changes[1:], edges):
         assert time == pytest.approx(edge + 0.5)
+
+
+def test_reference_step_compares_the_sweep_with_the_held_codes_in_either_order():
+    fine = [500.0 + 0.9 * code for code in range(64)]
+    fine[4] += 0.2
+    schedule_step, settled_step, error = delay.reference_step(fine, [502.7, 503.6])
+    assert schedule_step == pytest.approx(1.1)
+    assert settled_step == pytest.approx(0.9)
+    assert error == pytest.approx(0.2)
+    fine[4] -= 0.4
+    assert delay.reference_step(fine, [502.7, 503.6])[2] == pytest.approx(0.2)
+
+
+def test_reference_step_fails_on_a_garbled_delay():
+    fine = [500.0 + 0.9 * code for code in range(64)]
+    with pytest.raises(measure.MeasureError):
+        delay.reference_step(fine, [502.7, float("nan")])
 
 
 def generator(device, name, value):

@@ -94,14 +94,43 @@ def test_delay_table_fails_on_a_missing_or_repeated_code():
         model.delay_table("model (3, 63) = fast ps\n", [(3, 63)])
 
 
-def test_line_schedule_holds_coarse_changes_four_cycles():
-    codes, changes, edges = model.line_schedule()
-    assert codes[:8] == [(tap, model.LINE_FINE) for tap in range(8)]
-    assert [edges[index + 1] - edges[index] for index in range(7)] == [4.0] * 7
+def test_sequence_reads_every_tap_then_its_check_codes_then_the_fine_fit():
+    codes = model.sequence()
+    assert [code for code in codes if code[1] == model.TAP_FINE and code not in model.CHECK_CODES] == \
+        [(tap, model.TAP_FINE) for tap in range(8)]
+    assert sorted(code for code in codes if code in model.CHECK_CODES) == sorted(model.CHECK_CODES)
+    # Each check code follows its own tap, so the run takes one coarse change a tap
+    for code in model.CHECK_CODES:
+        assert codes[codes.index(code) - 1][0] == code[0]
+    coarse = [code[0] for code in codes]
+    assert coarse == sorted(coarse)
+    assert codes[-1] == (7, 10)
+
+
+def test_schedule_holds_the_first_code_and_every_coarse_change_until_settled():
+    codes, changes, edges, drift, early = model.schedule()
+    assert edges[0] == model.SETTLE_NS
+    for (before, code), hold in zip(zip(codes, codes[1:]), [b - a for a, b in zip(edges, edges[1:])]):
+        if before[0] != code[0]:
+            assert hold == model.COARSE_SETTLE_NS
+        elif code in model.CHECK_CODES:
+            assert hold == model.CHECK_HOLD_NS
+        else:
+            assert hold in (1.0, 2.0)
     assert all(time == edge + 0.5 for (time, _), edge in zip(changes[1:], edges))
+    settled = dict(zip(codes, edges))
+    assert drift == [settled[code] - model.DRIFT_WINDOW_NS for code in model.CHECK_CODES]
+    assert len(early) == 7
+    coarse_times = [time for (time, code), before in zip(changes[1:], codes) if code[0] != before[0]]
+    assert early == [[time + 0.5 + cycle for cycle in range(model.EARLY_EDGES)] for time in coarse_times]
+
+
+def test_settle_tau_takes_the_last_entry_as_settled():
+    edges = [6.0 * math.exp(-t / 300.0) + 200.0 for t in (500.0, 1500.0, 2500.0, 3500.0)]
+    assert model.settle_tau([edges + [200.0]]) == pytest.approx(300.0, rel=1e-6)
 
 
 def test_check_codes_are_not_fit_codes():
-    codes, _, _ = model.line_schedule()
-    assert not set(model.CHECK_CODES) & set(codes)
+    fit = {(tap, model.TAP_FINE) for tap in range(8)} | {(model.FIT_TAP, fine) for fine in model.FIT_CODES}
+    assert not set(model.CHECK_CODES) & fit
     assert (3, 63) in model.CHECK_CODES and (4, 0) in model.CHECK_CODES
