@@ -79,7 +79,8 @@ def schedule():
     The first code is read at SETTLE_NS, a coarse change COARSE_SETTLE_NS after the edge before
     it, a check code CHECK_HOLD_NS after, and a fine fit code after the delay bench's hold. A code
     changes half a cycle after the edge that read the one before it. Each check code is also read
-    DRIFT_WINDOW_NS before its settled edge, and each coarse change on its first EARLY_EDGES edges.
+    DRIFT_WINDOW_NS before its settled edge, and each code that a coarse change brings on its first
+    EARLY_EDGES edges, given as {code: edges}.
     """
     codes = sequence()
     changes, edges = [(0.0, codes[0])], [SETTLE_NS]
@@ -94,8 +95,8 @@ def schedule():
         edges.append(edges[-1] + hold)
     settled = dict(zip(codes, edges))
     drift = [settled[code] - DRIFT_WINDOW_NS for code in CHECK_CODES]
-    early = [[time + 0.5 + cycle for cycle in range(EARLY_EDGES)]
-             for (time, code), before in zip(changes[1:], codes) if code[0] != before[0]]
+    early = {code: [time + 0.5 + cycle for cycle in range(EARLY_EDGES)]
+             for (time, code), before in zip(changes[1:], codes) if code[0] != before[0]}
     return codes, changes, edges, drift, early
 
 
@@ -114,7 +115,7 @@ def whole_deck():
 .tran 5p {edges[-1] + 0.8:.1f}n
 {delay.edge_measures(edges, "clk_out")}
 {delay.edge_measures(drift, "clk_out", "drift")}
-{chr(10).join(delay.edge_measures(times, "clk_out", f"early{index}_") for index, times in enumerate(early))}
+{chr(10).join(delay.edge_measures(times, "clk_out", f"early{index}_") for index, times in enumerate(early.values()))}
 .meas tran reference trig v(ref_p) val={{vdd-0.15}} rise=1 td={first - 0.2}n targ v(ref_clk) val={{vdd/2}} rise=1 td={first - 0.2}n
 .meas tran ctrl_clk trig v(ref_clk) val={{vdd/2}} rise=1 td={first - 0.2}n targ v(ctrl_clk) val={{vdd/2}} rise=1 td={first + 0.5}n
 """
@@ -274,7 +275,7 @@ def main():
     started = time.time()
     try:
         # Whole macro through the taps, the check codes and the fine fit codes
-        codes, changes, _, _, _ = schedule()
+        codes, _, _, _, early = schedule()
         print(f"whole: macro at taps 0 to 7 with fine code {TAP_FINE}, check codes {CHECK_CODES}, "
               f"fine codes {FIT_CODES} at tap {FIT_TAP}", flush=True)
         whole = spicerun.run(spicerun.deck("model, whole macro", whole_deck(), header, netlist), folder, "whole")
@@ -283,9 +284,8 @@ def main():
         fine = {code: read[(FIT_TAP, code)] - read[(FIT_TAP, 0)] for code in [TAP_FINE] + FIT_CODES}
         transistors = {code: read[code] for code in CHECK_CODES}
         drift = [abs(transistors[code] - whole[f"drift{index}"] * 1e12) for index, code in enumerate(CHECK_CODES)]
-        coarse_changes = [code for (_, code), before in zip(changes[1:], codes) if code[0] != before[0]]
         approach = [[whole[f"early{index}_{cycle}"] * 1e12 for cycle in range(EARLY_EDGES)] + [read[code]]
-                    for index, code in enumerate(coarse_changes)]
+                    for index, code in enumerate(early)]
 
         # Load resistor and bank unit
         print("passives: load resistor and bank unit", flush=True)

@@ -120,9 +120,10 @@ def test_schedule_holds_the_first_code_and_every_coarse_change_until_settled():
     assert all(time == edge + 0.5 for (time, _), edge in zip(changes[1:], edges))
     settled = dict(zip(codes, edges))
     assert drift == [settled[code] - model.DRIFT_WINDOW_NS for code in model.CHECK_CODES]
-    assert len(early) == 7
-    coarse_times = [time for (time, code), before in zip(changes[1:], codes) if code[0] != before[0]]
-    assert early == [[time + 0.5 + cycle for cycle in range(model.EARLY_EDGES)] for time in coarse_times]
+    assert list(early) == [(tap, model.TAP_FINE) for tap in range(1, 8)]
+    changed = {code: time for time, code in changes}
+    for code, times in early.items():
+        assert times == [changed[code] + 0.5 + cycle for cycle in range(model.EARLY_EDGES)]
 
 
 def test_settle_tau_takes_the_last_entry_as_settled():
