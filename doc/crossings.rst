@@ -3,13 +3,15 @@ Crossings
 
 Each block's cell bench was run once, outside CI, at the crossings of the
 specification's ranges that no locked corner covers, with ``scripts/crossings``
-(``scripts/dev_sim`` on benches/cells/, schematic, on the commit whose
-netlists the CI run named in the README used). The cell benches bias their
-tails with a fixed 50 uA unit, not with the replica, so at bcs passives the
-line's swing falls below 0.3 V here, while in the macro the replica raises the
-tail current as the load resistors fall. The ff crossing at low supply is also
-a row of the project's configuration, run on the whole path with the extracted
-fine buffer in every CI run.
+(``scripts/dev_sim`` on benches/cells/, schematic). The cell benches bias
+their tails with a fixed 50 uA unit, not with the replica, so at bcs passives
+the line's swing falls below 0.3 V here. The macro does the same: the replica
+sets every tail current to iref x R_ref / R_load, which does not change with
+the resistor corner, so with a fixed iref the swing falls with the rppd loads.
+At ss devices, 1.08 V, 85 C and bcs passives the search misses row (4), which
+signoff/pending lists. The ff crossing at low supply is also a row of the
+project's configuration, run on the whole path with the extracted fine buffer
+in every CI run.
 
 ==========  =====  ======  ========================================
 Crossing    Proc.  Supply  Passives, temperature
@@ -41,14 +43,14 @@ replica_bias error, mV                     0.6        -1.9        -0.3       -1.
 replica_bias unit headroom, mV             98         184         83         416
 =========================================  =========  ==========  =========  =========
 
-No block stopped working at any crossing. Two figures are weak there, and
-both are listed rather than mended:
+No block stopped working at any crossing on its cell bench. Two figures are
+weak there, and both are listed rather than mended:
 
 - The out_stage converter's tail keeps only 29 to 38 mV of Vds - Vdsat at its
   crossing at ss_cold and ss_bcs (it is in saturation, and the project's
   tail_headroom row covers the line and the fine buffer, not this stage).
 - The fine range at ff_hot_low and ss_bcs is the smallest of all, which is
-  why the ff 1.08 V 85 C crossing is a row (fine_over_coarse_ff_hot_low, 1.45
-  on the whole path with the extracted fine buffer in the CI run). The
-  passives-against-transistors crossings were run on the cells only, not on
-  the whole path.
+  why the ff 1.08 V 85 C crossing is a row (fine_over_coarse_ff_hot_low, 1.38
+  on the whole path with the extracted fine buffer in the CI run named in the
+  README). The passives-against-transistors crossings were run on the cells
+  only, not on the whole path.

@@ -36,6 +36,12 @@ swap            in        crosses the arbiter's inputs, CMOS
 vdd, vss        supply    1.08 to 1.32 V
 =============== ========= ====================================================
 
+Every figure in this datasheet holds with no load on clk_out beyond the
+macro's own. The arbiter compares clk_out with ref_clk at their own nodes, and
+inside the macro both carry the same arbiter input and kit inverter. A load
+that you add at the ADC slows clk_out against ref_clk at the arbiter and moves
+the residual, so any load on clk_out must be matched on ref_clk.
+
 Controller (``skew_trim_ctrl``), clocked by ctrl_clk:
 
 =============== ========= ====================================================
@@ -60,7 +66,13 @@ Production trim
 ---------------
 
 Keep clk_in and ref_in running throughout, because ctrl_clk is made from the
-reference edge. To trim a channel:
+reference edge. Start a search only once the bias has settled after power-up,
+because coarse decisions taken earlier see a line that is still slowing down.
+The start-up figure under Characteristics holds for a supply and iref ramped
+over 1 us each. With the clocks started at the operating point, the delay
+still rises by about 1.3 ps at ss_hot over the first 60 ns (a whole-macro run
+held at code (1, 21), described in the design notes, section Delays read
+before they settled). To trim a channel:
 
 1. Hold rst_n low for at least two ctrl_clk cycles, then release it.
 2. Wait two ctrl_clk cycles for the reset synchroniser, then raise start and
@@ -86,7 +98,7 @@ total test time per channel                152     sum of the above, 152 ns at 1
 =========================================  ======  ==================================
 
 The search bench counted 149 cycles from start to done at every corner, and
-150 at ff_cold with the reference early (clean-clone CI run on commit f7015c9, 2026-12-22). It rounds the time
+150 at ff_cold with the reference early (clean-clone CI run on commit 5196d8a, 2026-12-23). It rounds the time
 from start's rise to done's rise up to whole nanoseconds, and that time
 includes the part of a cycle between start's rise and the next ctrl_clk edge
 and the controller's 1.115 ns from its clock to done. The logic bench gave a
@@ -97,7 +109,14 @@ To load a stored code at power-up, release rst_n as above, drive code_in with
 the code, then raise load and hold it high for at least four ctrl_clk cycles.
 code_in must be stable from the cycle before load rises until load falls.
 The controller takes code_in on its third edge after load rises, and busy,
-done and saturated stay low.
+done and saturated stay low. The delay that the code gives settles with the
+bias, so sample with the channel only once the bias has settled.
+
+A stored code holds the skew only at the supply and temperature of the trim,
+unless the reference path tracks the macro's delay. The macro's delay moves
+with supply and temperature and the code does not follow it, so against a
+reference that arrives at a fixed time the skew moves too. The delay at code
+(0, 0) under Characteristics shows how far that delay moves.
 
 The search
 ----------
@@ -151,50 +170,50 @@ decision, all inside the window. The first link is the controller's own:
 
     Controller clock to code: 1.115 ns at the kit's slow library (1.08 V,
     125 C), from the routed and extracted controller (bench flow in the
-    clean-clone CI run on commit f7015c9), and 0.70 ns at the typical
+    clean-clone CI runs on commits f7015c9 and 5196d8a), and 0.70 ns at the typical
     library, read from the same flow database outside the bench. The SDC
     bounds it at 1.17 ns.
 
 The logic bench and the search bench both take the slow figure at every
 corner. The other
 links come from the model's parameter sets, which the model bench fitted on
-the main path with the extracted fine buffer and the other blocks as
-schematics (``signoff sim`` of bench model at each corner on 2026-12-22, work
-tree after commit 2180a65):
+the whole macro with the extracted fine buffer and the other blocks as
+schematics, every code read settled (``signoff sim`` of bench model at each
+corner on 2026-12-23, commit 6235549):
 
 ================================================  =======  =======  =======  =======  ===============
 Link (model fit)                                  tt       ss_cold  ss_hot   ff_cold  Parameter
 ================================================  =======  =======  =======  =======  ===============
-line settling time constant after a code change   547 ps   316 ps   350 ps   524 ps   SETTLE_TAU_PS
-ctrl_clk rise after ref_clk rise                  663 ps   706 ps   708 ps   643 ps   CTRL_CLK_PS
+line settling time constant after a code change   795 ps   233 ps   349 ps   607 ps   SETTLE_TAU_PS
+ctrl_clk rise after ref_clk rise                  663 ps   707 ps   709 ps   643 ps   CTRL_CLK_PS
 early settled after the later edge, 1 ps skew     252 ps   418 ps   419 ps   166 ps   DECISION_PS
 ================================================  =======  =======  =======  =======  ===============
 
 With 1.115 ns from the clock to the code, three of the logic bench's 368 case
-runs leave more than 1 ps, the worst 1.13 ps at ss_hot (``python3
-benches/logic.py`` on 2026-12-22 after commit a830a1b). Each is a decision of
+runs leave more than 1 ps, the worst 1.13 ps at ss_hot (logic bench in the
+clean-clone CI run on commit 5196d8a). Each is a decision of
 1 ps or less that reaches the synchroniser late, and one of them (late_5_8 at
 ss_hot) still misses with 600 ps from the clock to the code.
 
-After a coarse change from 3 to 4 the whole path is within 4 ps of its final
-delay after 1 ns and within 0.3 ps after 2 ns at ss_cold (schematic,
-settling run in the design notes, section Mux tails drew charge from the bias
-line). After a fine change that opens units, the first edge can come up to
-0.45 ps late at ss_cold, and the next edge has settled (fine_steps bench,
-extracted).
+A coarse change moves the whole path most of the way within a few
+nanoseconds, but it is still 0.2 to 0.6 ps short of its final delay 4 ns
+after the change and about 0.05 ps short after 25 ns at ss_hot, while the mux
+tails' bias settles (design notes, section Delays read before they settled).
+After a fine change that opens units, the first edge can come up to 0.45 ps
+late at ss_cold, and the next edge has settled (fine_steps bench, extracted).
 
 In the arbiter bench the slowest decision, a compare of 0.2 ps, settles 477
 and 484 ps after the later edge at ss_cold and ss_hot (schematic, design
 notes, section Arbiter decisions before the sampling edge). The synchroniser
 samples about 730 ps after the compared edges at ss_cold. The bench reads
 early from 100 ps before ctrl_clk rises and read no compare wrong at any
-corner in the clean-clone CI run on commit f7015c9.
+corner in the clean-clone CI run on commit 5196d8a.
 
 Bad inputs and mode changes
 ---------------------------
 
 The logic bench runs each of these cases with every parameter set, and every
-case ends as stated (logic bench in the clean-clone CI run on commit f7015c9).
+case ends as stated (logic bench in the clean-clone CI run on commit 5196d8a).
 
 =============================================  ===============================================
 Input                                          Result
@@ -225,7 +244,7 @@ Characteristics
 ---------------
 
 The figures in this table come from ``signoff run`` on both configurations in
-the clean-clone CI run on commit f7015c9 (2026-12-22). In every bench the fine buffer is its C-only
+the clean-clone CI run on commit 5196d8a (2026-12-23). In every bench the fine buffer is its C-only
 extraction from the drawn layout, and every other block is a schematic with
 junction areas and estimated wire loads. The search bench runs the
 controller's RTL in Icarus inside ngspice, with its code and swap 1.115 ns
@@ -235,15 +254,15 @@ after each clock edge.
 Characteristic                                 tt         ss_cold    ss_hot     ff_cold    Bench
 =============================================  =========  =========  =========  =========  ==========
 delay clk_in to clk_out at code (0, 0)         277.5 ps   342.0 ps   361.8 ps   223.3 ps   delay
-delay ref_in to ref_clk                        107.9 ps   152.0 ps   153.7 ps   80.3 ps    delay
+delay ref_in to ref_clk                        108.1 ps   152.0 ps   153.6 ps   80.5 ps    delay
 largest coarse step                            20.5 ps    21.0 ps    21.9 ps    19.9 ps    delay
-smallest fine step                             0.518 ps   0.701 ps   0.728 ps   0.359 ps   delay
-largest fine step                              0.734 ps   1.000 ps   1.139 ps   0.490 ps   delay
-fine range                                     37.1 ps    50.2 ps    52.5 ps    25.5 ps    delay
-fine range over largest coarse step            1.811      2.391      2.401      1.283      delay
+smallest fine step                             0.517 ps   0.700 ps   0.727 ps   0.358 ps   delay
+largest fine step                              0.655 ps   0.897 ps   0.928 ps   0.448 ps   delay
+fine range                                     36.5 ps    49.6 ps    51.2 ps    25.2 ps    delay
+fine range over largest coarse step            1.781      2.363      2.343      1.268      delay
 total range                                    176.0 ps   191.3 ps   198.6 ps   159.3 ps   delay
-ref_in arrival that can be aligned (ps)        170 to     190 to     208 to     143 to     delay
-                                               346        381        407        302
+ref_in arrival that can be aligned (ps)        169 to     190 to     208 to     143 to     delay
+                                               345        381        407        302
 smallest tail Vds less Vdsat                   230 mV     64.3 mV    57.9 mV    381 mV     delay
 residual, reference 30 ps early                0.697 ps   0.822 ps   0.148 ps   0.445 ps   search
 residual, reference 30 ps late                 0.545 ps   0.286 ps   0.351 ps   0.449 ps   search
@@ -253,9 +272,23 @@ jitter at code (7, 63), estimate from .noise   347 fs     315 fs     448 fs     
 arbiter compares read wrong                    0          0          0          0          arbiter
 arbiter offset                                 0 ps       0 ps       0 ps       0 ps       arbiter
 replica-bias phase margin                      80.0 deg   79.1 deg   82.2 deg   79.1 deg   bias_loop
-bias settling after the later ramp             0 ns       0 ns       0 ns       0 ns       startup
-drawn fine_delay alone, largest fine step      0.878 ps   1.282 ps   1.162 ps   0.565 ps   fine_steps
+bias settling after the later 1 us ramp        0 ns       0 ns       0 ns       0 ns       startup
+drawn fine_delay alone, largest fine step      0.670 ps   0.907 ps   0.934 ps   0.460 ps   fine_steps
 =============================================  =========  =========  =========  =========  ==========
+
+Each residual is one placement of the reference within a fine step, and
+another placement leaves another residual. The search keeps the largest code
+that the arbiter calls early, and the arbiter does not balance where the two
+edges cross vdd/2, because out_stage passes the fine buffer's slower edge on
+to clk_out while ref_clk has a faster one. The swap cancels the arbiter's own
+offset, not this one. So at an unfavourable placement the residual can
+approach one fine step.
+
+The fine steps, the fine range and the reference path's delay are read once
+the bias has settled. The taps, and with them the delay at code (0, 0) and the
+coarse steps, are read 4 ns after each code change from the operating point
+on, so a tap can read up to about 0.6 ps short of its settled delay at ss_hot,
+and tap 0 about 1 ps (design notes, section Delays read before they settled).
 
 The arbiter offset is below the bench's resolution of 1/64 ps at every
 corner. The power excludes the controller, which runs in Icarus through d_cosim
@@ -266,9 +299,10 @@ The same run gives these rows off the four corners:
 ==============================================================  ==================  ==========
 Characteristic                                                  Figure              Bench
 ==============================================================  ==================  ==========
-fine range over largest coarse step, ff devices, 1.08 V, 85 C   1.449               delay
-16 mismatch samples at ss_cold, fine steps                      0.652 to 1.027 ps   delay
-16 mismatch samples at ss_cold, fine range over coarse step     1.771 to 2.343      delay
+fine range over largest coarse step, ff devices, 1.08 V, 85 C   1.380               delay
+16 mismatch samples at ss_cold, fine steps                      0.651 to 0.932 ps   delay
+16 mismatch samples at ss_cold, fine range over coarse step     1.750 to 2.319      delay
+fine step 3 to 4 at ss_hot, on the sweep and from held codes    0.928 and 0.916 ps  delay
 ==============================================================  ==================  ==========
 
 .. image:: delay.png
@@ -278,7 +312,7 @@ fine range over largest coarse step, ff devices, 1.08 V, 85 C   1.449           
    :alt: Fine step against fine code at every corner
 
 Both plots are drawn from the delay bench's whole-path logs.
-Both come from the clean-clone CI run on commit f7015c9. ``scripts/plot_delay.py`` draws the fine sweep and
+Both come from the clean-clone CI run on commit 5196d8a. ``scripts/plot_delay.py`` draws the fine sweep and
 the coarse taps, and ``scripts/plot_fine_steps.py`` draws each fine step
 against its code with the specification's limits. Each footnote names the
 run.
@@ -292,24 +326,25 @@ signoff, and the macro is not signed off while any of them stands.
 ======================================  ===================  ================================  ===================================
 Row                                     Limit                Figure                            Source
 ======================================  ===================  ================================  ===================================
-jitter at code (7, 63)                  at most 150 fs       347 fs at tt, 448 fs at ss_hot    jitter bench, CI run f7015c9
-largest fine step                       at most 1.0 ps       1.139 ps at ss_hot                delay bench, CI run f7015c9
-fine range over largest coarse step     at least 1.3         1.283 at ff_cold                  delay bench, CI run f7015c9
-drawn fine_delay alone, largest step    at most 1.0 ps       1.282 ps at ss_cold, 1.162 ps at  fine_steps bench, CI run f7015c9
-                                                             ss_hot
-logic bench worst residual              at most 1.0 ps       1.13 ps in 3 of 368 case runs     logic bench, model, CI run f7015c9
-controller setup slack, slow library    at least 0 ns        -0.238 ns                         bench flow, CI run f7015c9
-total power, macro and controller       at most 16 mW        14.90 + 2.63 = 17.53 mW at tt     search and flow benches, CI run f7015c9
-stretch, largest fine step              at most 0.5 ps       missed at every corner but        delay bench, CI run f7015c9
+jitter at code (7, 63)                  at most 150 fs       347 fs at tt, 448 fs at ss_hot    jitter bench, CI run 5196d8a
+fine range over largest coarse step     at least 1.3         1.268 at ff_cold                  delay bench, CI run 5196d8a
+logic bench worst residual              at most 1.0 ps       1.13 ps in 3 of 368 case runs     logic bench, model, CI run 5196d8a
+controller setup slack, slow library    at least 0 ns        -0.238 ns                         bench flow, CI run 5196d8a
+total power, macro and controller       at most 16 mW        14.90 + 2.63 = 17.53 mW at tt     search and flow benches, CI run 5196d8a
+stretch, largest fine step              at most 0.5 ps       missed at every corner but        delay bench, CI run 5196d8a
                                                              ff_cold
-stretch, jitter                         at most 100 fs       missed at every corner            jitter bench, CI run f7015c9
+stretch, jitter                         at most 100 fs       missed at every corner            jitter bench, CI run 5196d8a
 ======================================  ===================  ================================  ===================================
 
 The jitter row stays open after three recorded attempts, because closing it
 needs about twice the line's current and three to four times the output
-converter's, beyond the 16 mW limit. The largest fine step and the fine range
-over the coarse step cannot both be met with this out_stage, whose delay grows
-as its input edge slows. The design notes give the figures of both.
+converter's, beyond the 16 mW limit. The fine range misses 1.3 coarse steps
+at ff_cold while the largest fine step is 0.928 ps at ss_hot, because
+out_stage's delay grows as its input edge slows and so widens the fine range's
+spread over the corners. A bank with about 3 to 7 % more switched capacitance
+would meet both rows if both scale with it, with under 3 % margin on each.
+That is an estimate, and no such bank is drawn (design notes, section Drawn
+bank sized between two rows).
 
 The controller meets setup at the fast library (0.192 ns), hold at both
 (0.214 and 0.077 ns) and has no routing or antenna violation, but it misses
@@ -328,7 +363,7 @@ clk_in, integrates each gain stage's own device noise at its own node to
 10 GHz, and divides it by that node's slope on the edge at code (7, 63). The
 stages add as a root sum of squares.
 
-At tt (jitter bench in the clean-clone CI run on commit f7015c9, fine buffer extracted, other blocks
+At tt (jitter bench in the clean-clone CI run on commit 5196d8a, fine buffer extracted, other blocks
 schematic):
 
 ===========================  ===========  =============  ===========
@@ -381,10 +416,12 @@ ss_hot and ff_cold. Give the set's path at compile time
 module with ```include `PARAMS``, and pass each localparam to the model by
 name. ``make model-params`` writes the four sets from the model bench's logs
 of the last signoff run. The model differs from the whole macro by at most
-0.53, 0.71, 0.90 and 0.53 ps at tt, ss_cold, ss_hot and ff_cold, at five
+0.10, 0.18, 0.04 and 0.10 ps at tt, ss_cold, ss_hot and ff_cold, at five
 codes that no fit uses, among them (3, 63) and (4, 0) on either side of a
-coarse boundary (``signoff sim`` of bench model at each corner on 2026-12-22,
-extracted fine buffer, not yet in a CI run).
+coarse boundary, every delay read once it has settled (model bench in the
+clean-clone CI run on commit 5196d8a, extracted fine buffer). The sets in
+model/params come from ``signoff sim`` of the same bench at each corner on
+2026-12-23 at commit 6235549, which gave the same figures.
 
 The model's equations and its bench inputs (reference arrival, added offset,
 late decisions, missing reference) are given in the document Real-number

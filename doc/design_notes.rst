@@ -377,34 +377,42 @@ Drawn bank sized between two rows
 ---------------------------------
 
 On the extracted bank the fine range changes much more over the corners than
-the coarse step does. With 1.4 um units the delay bench (whole path,
-extracted fine buffer, the CI run named in the README) read:
+the coarse step does. With 1.4 um units and the fine sweep read once the bias
+has settled, the delay bench (whole path, extracted fine buffer, clean-clone
+CI run on commit 5196d8a) read:
 
 ==========================  ===========  ===========  ===========  ===========
 Figure                      ff_cold      tt           ss_cold      ss_hot
 ==========================  ===========  ===========  ===========  ===========
-fine range                  25.5 ps      37.1 ps      50.2 ps      52.5 ps
+fine range                  25.2 ps      36.5 ps      49.6 ps      51.2 ps
 largest coarse step         19.9 ps      20.5 ps      21.0 ps      21.9 ps
-fine_over_coarse            1.28         1.81         2.39         2.40
-largest fine step           0.49 ps      0.73 ps      1.00 ps      1.14 ps
+fine_over_coarse            1.27         1.78         2.36         2.34
+largest fine step           0.45 ps      0.66 ps      0.90 ps      0.93 ps
 ==========================  ===========  ===========  ===========  ===========
 
-The range at ss_hot is 2.1 times that at ff_cold. R x C of the bank accounts
-for about 1.3 times of it, and out_stage for the rest: its delay grows by
-about 24 ps at tt and 38 ps at ss_hot as its input edge slows from 7 to
-2.8 mV/ps (out_stage cell bench), and the fine edge slows that much from code
-0 to code 63. The same dependence makes the steps at low codes about 1.4
-times the mean at ss_hot. A step of at most 1.0 ps at ss_hot then allows a
-range of about 46 ps, while fine_over_coarse of 1.3 at ff_cold needs about
-26 ps there, a spread of 1.8 against the 2.1 measured, so no unit size meets
-both rows. Three sizes were drawn and extracted: 1.15 um gave 35 ps of range
-at ss_cold (fine_steps bench), 1.35 um gave fine_over_coarse 1.18 at ff_cold
-and a largest step of 0.89 ps at ss_hot (with the wide fingers above), and
-1.4 um gave the table above. 1.4 um is kept, because it misses
-fine_over_coarse at ff_cold by 1.3 % and holds every step at three corners.
-What would close both rows is an out_stage whose delay does not depend on
-its input edge, for example one that cancels the converter's offset between
-its two halves, which would also cut the corner spread to that of R x C.
+The range at ss_hot is 2.0 times that at ff_cold. R x C of the bank accounts
+for part of that, and out_stage for the rest, because its delay grows as its
+input edge slows and the fine edge slows from code 0 to code 63. The
+largest step at ss_hot is 1.14 times the mean step there. A step of at most
+1.0 ps at ss_hot then allows a range of about 55 ps, while fine_over_coarse of
+1.3 at ff_cold needs about 25.8 ps there, a spread of 2.1 against the 2.0
+measured. So a bank with 2.5 to 7 % more switched capacitance would meet both
+rows if every step and the range scale with it (the drawn block alone reads
+0.934 ps at ss_hot, which allows 7 %), with under 3 % margin on each at the
+middle of that span. This is an estimate from the figures above, and no such
+bank has been drawn. The unsettled readings that the bank was sized on showed
+a largest step of 1.14 ps at ss_hot and steps at low codes 1.4 times the mean,
+because the sweep still carried the bias's recovery (section Delays read
+before they settled), and the conclusion then drawn, that no unit size meets
+both rows, does not hold for settled steps.
+
+Three sizes were drawn and extracted: 1.15 um gave 35 ps of range at ss_cold
+(fine_steps bench), 1.35 um gave fine_over_coarse 1.18 at ff_cold and a
+largest step of 0.89 ps at ss_hot (with the wide fingers above, unsettled
+readings), and 1.4 um gave the table above. 1.4 um is kept, and misses
+fine_over_coarse at ff_cold by 2.5 %. An out_stage whose delay does not depend
+on its input edge would cut the range's spread towards that of R x C and
+leave room for the 10 % margin that the plan asks on both rows.
 
 Model fitted on the wrong edges
 -------------------------------
@@ -427,8 +435,25 @@ the whole macro at five codes that no fit uses. Three fits were tried at tt
   input. Every check code came out 0.6 to 1.2 ps long. The arbiter's input
   load on clk_out depends on how long before the main edge the reference
   edge came, and the inverter put it 300 ps early against the macro's 100 ps.
-  The main-path run now carries the macro's own reference path, and the
-  largest difference at tt is 0.53 ps.
+  The main-path run then carried the macro's own reference path, and the
+  largest difference at tt was 0.53 ps.
+- The main path with the macro's reference path, read settled (next
+  section). The main path still read 0.66 ps faster than the macro at tap 1,
+  0.28 ps at tap 4 and 0.10 ps at tap 7 at ss_hot, each code held from its
+  operating point and read on the same edge. Its arbiter had its swap lines
+  tied to the rails, while in the macro they come from a kit buffer and
+  inverter, and the reference edge kicks the crossbar's gates through them.
+  With the macro's buffer and inverter the main path read the same as the
+  macro to 0.001 ps at tap 1, so the bench's clk_out load now carries them.
+
+The model bench now fits and checks on the whole macro in one run. Its taps
+are read at fine code 32, each check code just after its own tap, and the
+fine law at tap 7. The check codes are codes that no fit uses, so they still
+test the fine law at other taps and the tap table at other fine codes. A model
+fitted on the macro follows any relabelling of its taps, so the planted fault
+that swapped coarse bits 0 and 1 at the top cell's buffers no longer moved it,
+and it was replaced by one that swaps fine bits 3 and 4, which the fine law
+cannot follow.
 
 Saturated set on trims above a coarse tap
 -----------------------------------------
@@ -518,3 +543,57 @@ code (5/20) with its skew measured 0.11 ps apart. A 40 ns whole-path run had ear
 gear with 5 ps about 0.3 to 0.5 ps above gear with 2.5 ps. The residual
 figures therefore carry about half a picosecond of numerical uncertainty,
 and the benches keep gear with 5 ps.
+
+Delays read before they settled
+-------------------------------
+
+The delay bench read its fine sweep from 33 ns after the operating point, 4 ns
+after its last coarse change, and the model bench fitted and checked on edges
+5 to 25 ns after the operating point. Two slow approaches were still under
+way there. Both were seen in whole-macro runs at ss_hot with the extracted fine
+buffer (exploration runs on 2026-12-23, not part of CI):
+
+- When the clocks start, the mean of vbn steps up by about 0.7 mV from its
+  operating point (437.67 mV), because the tail nodes' average level moves and
+  the tails' gate charge with it, and the replica loop takes it back with a
+  time constant of about 13 ns. Held at code (1, 21), the delay rises by
+  1.3 ps between 5 ns and 60 ns. Setting vbn to its settled value in the
+  operating point does not help, because the step comes with the clocks.
+  With vbn from an ideal source the delay is flat from 6 ns on.
+- After a coarse change the delay is still 0.2 to 0.6 ps short 4 ns later,
+  0.1 to 0.15 ps after 16 ns and about 0.05 ps after 25 ns, while the mux
+  tails' bias approaches its new level (each tap held 30 ns).
+
+Read on the old schedule at ss_hot, the fine step from 3 to 4 was 1.139 ps.
+Two runs that each hold one of the codes from its own operating point and read
+the same edge, where the loop's recovery is common to both and cancels, give
+0.916 ps (signoff sim of bench delay at ss_hot on the old schedule with these
+runs added). The delay bench now holds tap 7 for 34 ns, so that the sweep
+starts 63 ns after the operating point and 33 ns after the last coarse change,
+and reads that step as 0.928 ps. Row fine_step_settled holds the two readings
+within 0.03 ps at ss_hot. The fine_steps bench holds code 0 until 35 ns, past
+the 30 ns that its shorter deck takes at ss_hot. Read settled, the largest fine
+step is met at every corner, on the whole path and for the drawn block alone.
+
+The taps are still read 4 ns after each change, so a tap reading can be up to
+about 0.6 ps short of its settled value at ss_hot, and about 1 ps for tap 0,
+which is read at 5 ns. The coarse steps carry up to about 0.5 ps of this. Each
+settled tap would cost about 25 ns more of whole-path simulation in each of
+the delay bench's 21 runs.
+
+The model bench now reads the whole macro through one sequence, with the
+first code held 55 ns, each coarse change 22 ns and each check code 6 ns (see
+Model fitted on the wrong edges). A check code moves by at most 0.025 ps over
+the last 4 ns of its hold, and row model_check_settled holds that move to
+0.04 ps, a rate that leaves about a tenth of the agreement row on a 10 ns
+approach. The model then agrees with the macro within 0.10, 0.18, 0.04 and
+0.10 ps at tt, ss_cold, ss_hot and ff_cold (signoff sim of bench model at each
+corner on 2026-12-23, commit 6235549), and its parameter sets come from those
+runs.
+
+The model's settling after a code change (SETTLE_TAU_PS) describes the fast
+part alone, so the logic bench does not see the mux tails' slower approach.
+In the search the first fine pass starts in the window after the last coarse
+change, so its compare for fine bit 5 sees about 0.5 ps of that approach at
+ss_hot, and its compare for bit 0, 40 ns later, under 0.1 ps. These are
+estimates from the tap runs above, not a bench figure.

@@ -5,8 +5,9 @@ The plan of the macro was reviewed before design by reviewers who had no part
 in it. Each finding below names the case that failed, its severity, what was
 built, and the run that covers it. Findings R1 to R11 come from the first
 review of the plan; C1 and C2 come from a second review of the plan and the
-specification. F1 to F9 come from the review of the first cut's results, and V1
-to V12 from the review of the plan's revision after the first cut. Where a run
+specification. F1 to F9 come from the review of the first cut's results, V1
+to V12 from the review of the plan's revision after the first cut, and D1 and
+D2 from a review of the landed design's benches and documents. Where a run
 is named, it is a bench of ``signoff/skew_trim.toml`` or
 ``signoff/fine_delay.toml`` or a project test, and the figures it gave are in
 the README's results table.
@@ -181,9 +182,9 @@ the README's results table.
      - At the ff crossing with 1.08 V and 85 C the fine range was 1.285 times
        the largest coarse step.
      - serious
-     - The drawn unit grew to 1.4 um, and the crossing now reads 1.45. It is
+     - The drawn unit grew to 1.4 um, and the crossing now reads 1.38. It is
        a row of the project's configuration (fine_over_coarse_ff_hot_low).
-       The ratio is lowest at ff_cold now (1.28, open), because out_stage's
+       The ratio is lowest at ff_cold now (1.27, open), because out_stage's
        delay still grows with a slower input edge (design notes).
      - delay bench at ff_cold with 1.08 V and 85 C, and at ff_cold.
    * - F7
@@ -218,10 +219,10 @@ the README's results table.
        ff 1.08 V 85 C crossing, and 0.69 R dC cannot size the bank.
      - serious
      - The bank is sized from the steps measured at clk_out on the drawn,
-       extracted block. The ratio is 1.81 at tt and 1.45 at the crossing,
-       but 1.28 at ff_cold, and the largest step is 1.14 ps at ss_hot: with
-       this out_stage no unit size meets both rows (design notes). Both are
-       open.
+       extracted block. Read settled, the ratio is 1.78 at tt and 1.38 at the
+       crossing, but 1.27 at ff_cold (open), and the largest step is 0.93 ps
+       at ss_hot (met). A bank 2.5 to 7 % larger would meet both with under
+       3 % margin, an estimate not yet drawn (design notes).
      - delay bench fine_over_coarse at every corner and at the crossing row;
        mc_fine_over_coarse.
    * - V3
@@ -287,3 +288,15 @@ the README's results table.
      - The cross-coupled cell was tried at equal current and rejected,
        because its per-stage jitter rose from about 60 fs to over 100 fs.
      - design notes, Jitter attempts (exploration deck, not a project bench).
+   * - D1
+     - Fine steps and the model were read before the bias settled.
+     - serious
+     - The fine sweep and every model code are read settled (design notes,
+       Delays read before they settled).
+     - rows fine_step_settled, model_check_settled.
+   * - D2
+     - The datasheet was silent on power-up wait, stored codes, clk_out load
+       and residual placement.
+     - moderate
+     - Each is stated in the datasheet.
+     - datasheet, sections Ports, Production trim and Characteristics.

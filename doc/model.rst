@@ -37,6 +37,13 @@ pessimistic end, because the edge reaches the muxes and the fine buffer a few
 hundred ps later. A fit of SETTLE_TAU_PS must use the same reference. A code
 with unknown bits leaves the line as it was.
 
+The model bench fits SETTLE_TAU_PS from the first two edges after its largest
+coarse change, against that code's settled delay. After a coarse change the
+macro's delay also has a slower part, as the mux tails' bias settles (about
+0.5 ps left 4 ns after the change and 0.05 ps after 25 ns at ss_hot), which one
+exponential does not follow, and after power-up the replica loop takes about
+60 ns to recover from the start of the clocks. The model leaves both out.
+
 Reference, arbiter and controller clock
 ---------------------------------------
 
@@ -67,7 +74,10 @@ Between decisions, early holds its level, as the hold latch does.
 Parameters
 ----------
 
-These parameters come from the model bench at each corner. Each has a default
+These parameters come from the model bench at each corner, which reads the
+whole macro with every code held until it has settled: the taps at fine code
+32, the fine law at tap 7, and the reference path and ctrl_clk once the replica
+loop has recovered. Each has a default
 of 0, and the model stops at time 0 with a message when a set leaves one out
 or gives a value that makes no sense (a delay that is not positive, or a fine
 law that does not rise).
@@ -134,7 +144,8 @@ from it, which returns the file's text.
 
 The sets now in ``model/params`` were made by the same script from the model
 bench's runs at each corner (``signoff sim signoff/skew_trim.toml model`` on
-2026-12-22, extracted fine buffer), as the first line of each file says.
+2026-12-23 at commit 6235549, extracted fine buffer), as the first line of each
+file says.
 
 Delay table
 -----------

@@ -1,6 +1,6 @@
 # Sample-clock skew-trim macro for IHP SG13G2
 
-This hard macro moves one channel's 1 GHz sample edge of a two-way time-interleaved ADC in sub-picosecond steps, so that it can be lined up with the other channel's edge. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 85 C) and uses sg13_lv devices only. A coarse CML delay line with a tap multiplexer sets the delay in steps of about 21 ps, and a CML buffer loaded by a drawn, switched bank of cap_cmim units adds 63 fine steps of 0.4 to 1.1 ps. An on-chip successive-approximation search compares the delayed edge with a reference edge from the other channel and finds the 9-bit code. In production the code is stored and loaded at power-up.
+This hard macro moves one channel's 1 GHz sample edge of a two-way time-interleaved ADC in sub-picosecond steps, so that it can be lined up with the other channel's edge. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 85 C) and uses sg13_lv devices only. A coarse CML delay line with a tap multiplexer sets the delay in steps of about 21 ps, and a CML buffer loaded by a drawn, switched bank of cap_cmim units adds 63 fine steps of 0.36 to 0.93 ps. An on-chip successive-approximation search compares the delayed edge with a reference edge from the other channel and finds the 9-bit code. In production the code is stored and loaded at power-up.
 
 ## Block diagram
 
@@ -17,47 +17,51 @@ This hard macro moves one channel's 1 GHz sample edge of a two-way time-interlea
 
 ## Results
 
-All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit f7015c9 on 2026-12-22 (CI passed with SIGNOFF OPEN on both configurations). The line, muxes, out_stage, arbiter and bias cells are schematics (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), and fine_delay is its C-only extraction from the drawn layout in every bench. The controller's figures come from the stock OpenROAD flow on its routed and extracted layout, and the logic bench's from the controller's RTL around the real-number model. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs).
+All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit 5196d8a on 2026-12-23 (CI passed, with SIGNOFF PASS on fine_delay and SIGNOFF OPEN on skew_trim). The line, muxes, out_stage, arbiter and bias cells are schematics (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), and fine_delay is its C-only extraction from the drawn layout in every bench. The controller's figures come from the stock OpenROAD flow on its routed and extracted layout, and the logic bench's from the controller's RTL around the real-number model. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| smallest fine step | at least 0.2 ps | 0.518 | 0.701 | 0.728 | 0.359 | met |
-| largest fine step | at most 1.0 ps (stretch 0.5) | 0.734 | 1.000 | 1.139 | 0.490 | open at ss_hot |
-| fine range over largest coarse step | at least 1.3 | 1.811 | 2.391 | 2.401 | 1.283 | open at ff_cold |
-| same, at ff devices, 1.08 V, 85 C (own row) | at least 1.3 | | | | 1.449 | met |
+| smallest fine step | at least 0.2 ps | 0.517 | 0.700 | 0.727 | 0.358 | met |
+| largest fine step | at most 1.0 ps (stretch 0.5) | 0.655 | 0.897 | 0.928 | 0.448 | met, stretch met only at ff_cold |
+| fine range over largest coarse step | at least 1.3 | 1.781 | 2.363 | 2.343 | 1.268 | open at ff_cold |
+| same, at ff devices, 1.08 V, 85 C (own row) | at least 1.3 | | | | 1.380 | met |
+| fine step 3 to 4 on the sweep less the same step from codes held alone (own row) | at most 0.03 ps | | | 0.012 | | met |
 | total range | at least 80 ps | 176.0 | 191.3 | 198.6 | 159.3 | met |
 | residual, reference 30 ps early | at most 1 ps | 0.697 | 0.822 | 0.148 | 0.445 | met (function_tt met) |
 | residual, reference 30 ps late | at most 1 ps | 0.545 | 0.286 | 0.351 | 0.449 | met |
 | search length, early and late | at most 160 cycles | 149, 149 | 149, 149 | 149, 149 | 150, 149 | met |
-| mismatch, 16 samples at ss_cold: fine steps | 0.1 to 1.2 ps | | 0.652 to 1.027 | | | met |
-| mismatch, 16 samples at ss_cold: fine range over coarse step | at least 1.1 | | 1.771 to 2.343 | | | met |
+| mismatch, 16 samples at ss_cold: fine steps | 0.1 to 1.2 ps | | 0.651 to 0.932 | | | met |
+| mismatch, 16 samples at ss_cold: fine range over coarse step | at least 1.1 | | 1.750 to 2.319 | | | met |
 | jitter at code (7, 63), estimate from .noise | at most 150 fs (stretch 100) | 347 | 315 | 448 | 317 | open |
 | power of the macro during the search | at most 16 mW at tt | 14.90 | | | | met |
 | replica-bias phase margin | at least 60 deg | 80.0 | 79.1 | 82.2 | 79.1 | met |
-| bias settling after the later ramp | at most 1000 ns | 0 | 0 | 0 | 0 | met |
+| bias settling after the later of two 1 us ramps (supply, iref) | at most 1000 ns | 0 | 0 | 0 | 0 | met |
 | tail headroom (own row) | at least 50 mV | 230 | 64.3 | 57.9 | 381 | met |
 | arbiter compares read wrong at the controller's sampling edge (own row) | 0 | 0 | 0 | 0 | 0 | met |
-| model against the whole macro at five codes, largest difference | at most 1 ps | 0.531 | 0.708 | 0.897 | 0.529 | met |
-| logic bench: worst residual over 92 cases, each parameter set | at most 1 ps | 1.131 (worst of the four sets) | | | | open |
+| model against the whole macro at five codes, largest difference | at most 1 ps | 0.104 | 0.183 | 0.038 | 0.099 | met |
+| check codes' largest move over the last 4 ns of their hold (own row) | at most 0.04 ps | 0.016 | 0.023 | 0.025 | 0.009 | met |
+| logic bench: worst residual over 92 cases, each parameter set | at most 1 ps | 1.129 (worst of the four sets) | | | | open |
 | logic bench: longest search, unknown outputs after reset | at most 160 cycles, 0 | 150, 0 | | | | met |
 | controller setup slack, slow and fast libraries | at least 0 ns | -0.238, 0.192 | | | | open at slow |
 | controller hold slack, slow and fast libraries | at least 0 ns | 0.214, 0.077 | | | | met |
 | controller route and antenna violations | 0 | 0 | | | | met |
 | controller power at the search's activity | at most 16 mW | 2.63 | | | | met |
 | total power, macro and controller (goal) | at most 16 mW | 17.53 | | | | open |
-| drawn fine_delay alone: largest fine step (fine_steps bench) | at most 1.0 ps | 0.877 | 1.281 | 1.162 | 0.565 | open at ss_cold, ss_hot |
+| drawn fine_delay alone: largest fine step (fine_steps bench) | at most 1.0 ps | 0.670 | 0.907 | 0.934 | 0.460 | met |
 
-fine_delay passes DRC and LVS (4245 um2). Three of the four planted faults turn a passing check into a failing one: an MSB unit drawn on the fine[4] line (layout), a 2p wire load on the replica's vrep node (bias_loop), and coarse bits 0 and 1 swapped at the top cell's buffers, which the model bench's whole-macro check catches. The fourth, a vote computed in one cycle from the raw samples, deepens the controller's vote path, but it cannot count as caught while setup at the slow library fails without it. The largest fine step and fine_over_coarse cannot both be met with this out_stage, whose delay depends on its input edge rate, and the jitter row is open after three recorded attempts. The controller misses setup at the kit's slow library (1.08 V, 125 C) after nine recorded attempts, and it draws 2.63 mW against the plan's 1.5 mW, so the macro and the controller together draw 17.5 mW. The design notes give the figures and what would close each of these. vbn reaches its 2 % band around the closed loop's operating point before the later ramp ends in both power-up orders, so the settling figure is 0 ns.
+fine_delay passes DRC and LVS (4245 um2) and is signed off in its own configuration. Three of the four planted faults turn a passing check into a failing one: an MSB unit drawn on the fine[4] line (layout), a 2p wire load on the replica's vrep node (bias_loop), and fine bits 3 and 4 swapped at the top cell's buffers, which moves the model bench's check codes by up to 4.9 ps at tt. The fourth, a vote computed in one cycle from the raw samples, deepens the controller's vote path, but it cannot count as caught while setup at the slow library fails without it. The fine range reaches 1.27 coarse steps at ff_cold against 1.3, while the largest fine step is 0.93 ps at ss_hot, so both rows leave only a few percent between them. The jitter row is open after three recorded attempts. The controller misses setup at the kit's slow library (1.08 V, 125 C) after nine recorded attempts, and it draws 2.63 mW against the plan's 1.5 mW, so the macro and the controller together draw 17.5 mW. The design notes give the figures and what would close each of these. Every delay behind the fine steps and the model is read once the bias has settled (design notes, Delays read before they settled). The coarse taps are still read 4 ns after each change, which can leave a tap up to about 0.6 ps short.
+
+With the supply and iref each ramped over 1 us, vbn reaches its 2 % band around the closed loop's operating point before the later ramp ends in both power-up orders, so the settling figure is 0 ns. A faster power-up is not covered by it, and a search should start only once the bias has settled (datasheet, Production trim). Each residual in the table is one placement of the reference within a fine step, and another placement can leave up to about one fine step (datasheet, Characteristics).
 
 ![Fine sweep and coarse taps at every corner](doc/delay.png) ![Fine step against code at every corner](doc/fine_steps.png) ![Jitter by stage at every corner](doc/jitter.png) ![Layout of fine_delay](doc/fine_delay_layout.png)
 
 The delay, fine-step and jitter plots are made by `scripts/plot_delay.py`, `scripts/plot_fine_steps.py` and `scripts/plot_jitter.py` from the bench logs of the same CI run (for example `python3 scripts/plot_jitter.py build/signoff/skew_trim --run-name "..."`), and the layout picture by `layout/plot.py` (`make doc/fine_delay_layout.png`).
 
-The real-number model of delay against code (`model/skew_trim_model.sv`, see [doc/model.rst](doc/model.rst)) is fitted by the model bench on the main path at each corner and checked against the whole macro at five codes that no fit uses. The logic bench runs the controller in Icarus around the model with the four parameter sets (`make model-params` writes them from the model bench's logs): three of its 368 case runs miss 1 ps, each a decision of 1 ps or less that reaches the synchroniser late, and they are listed in its log. The controller and its flow are described in [doc/controller.rst](doc/controller.rst). Every open row is listed, with its reason, in `signoff/pending`, which CI prints. Each block's cell bench was also run at the crossings outside the locked corners; see [doc/crossings.rst](doc/crossings.rst).
+The real-number model of delay against code (`model/skew_trim_model.sv`, see [doc/model.rst](doc/model.rst)) is fitted by the model bench on the whole macro at each corner and checked against it at five codes that no fit uses, every delay read settled. The logic bench runs the controller in Icarus around the model with the four parameter sets (`make model-params` writes them from the model bench's logs): three of its 368 case runs miss 1 ps, each a decision of 1 ps or less that reaches the synchroniser late, and they are listed in its log. The controller and its flow are described in [doc/controller.rst](doc/controller.rst). Every open row is listed, with its reason, in `signoff/pending`, which CI prints. Each block's cell bench was also run at the crossings outside the locked corners; see [doc/crossings.rst](doc/crossings.rst).
 
 ## Run time
 
-That run of `.ci/run` took 33 minutes 48 seconds on 8 cores, with 203.5 minutes of user and 1.7 minutes of system CPU time, which is just over the project's 200-minute CPU budget: a 2-core machine would need about 105 minutes, under the 120-minute stop. The ngspice runs' own elapsed times, summed over corners and samples from the run folders, were about 109 minutes for delay (21 runs: four corners, the ff crossing and 16 mismatch samples, each a 111 ns transient of the whole macro) and 91 for search (8 runs), and 11.5 for model (12 runs); these ran side by side and exceed their CPU time. Bench flow took 134 CPU seconds, bench logic 3, and the planted faults 347 seconds of wall time together. Measured alone at tt on 2026-12-22, the search bench took 9.9 CPU minutes for both trims and the model bench about 2.
+That run of `.ci/run` took 36 minutes 8 seconds on 8 cores, with 205.1 minutes of user and 1.4 minutes of system CPU time, which is 3 % over the project's 200-minute CPU budget: a 2-core machine would need about 105 minutes, under the 120-minute stop. The ngspice runs' own elapsed times, summed over corners and samples from the run folders, were about 110 minutes for delay (21 whole-macro runs of 142 ns, for four corners, the ff crossing and 16 mismatch samples, and two 9 ns runs at ss_hot), 67 for search (8 runs of 165 ns), 31 for model (a 250 ns whole-macro run and a short arbiter run at each corner), 8.5 for fine_steps (4 runs) and 7.7 for the planted model fault at tt; these ran side by side and slightly exceed their CPU time. Holding every fine-sweep and model code until it has settled added about 30 ns to each delay run and took the model's whole-macro runs from 66 ns to 250 ns, and aiming the model fault at typical alone saved three of its four reruns. The model bench took 470 CPU seconds at tt in that run.
 
 ## What you need
 
