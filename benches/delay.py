@@ -59,11 +59,22 @@ def schedule():
     rising edge of its hold.
     """
     codes = [tap << 6 for tap in range(8)] + [(FINE_TAP << 6) | fine for fine in range(1, 64)]
-    changes, edges = [(0.0, codes[0])], [FIRST_EDGE_NS]
+    changes, edges = timed(codes, FIRST_EDGE_NS,
+                           lambda before, code: SWEEP_START_HOLD_NS if code == FINE_TAP << 6 else hold_ns(before, code))
+    return codes, changes, edges
+
+
+def timed(codes, first_edge_ns, hold):
+    """Changes and measured edges in ns for codes read in turn, each held hold(before, code) ns.
+
+    The first code is set at 0 and read at first_edge_ns, and each later code changes half a
+    cycle after the edge that read the one before it.
+    """
+    changes, edges = [(0.0, codes[0])], [first_edge_ns]
     for before, code in zip(codes, codes[1:]):
         changes.append((edges[-1] + 0.5, code))
-        edges.append(edges[-1] + (SWEEP_START_HOLD_NS if code == FINE_TAP << 6 else hold_ns(before, code)))
-    return codes, changes, edges
+        edges.append(edges[-1] + hold(before, code))
+    return changes, edges
 
 
 def hold_ns(before, code):

@@ -22,11 +22,7 @@ def schedule():
 
     Holds follow the delay bench's rule, and a code changes half a cycle after the last code's edge.
     """
-    edges, changes = [FIRST_EDGE_NS], [(0.0, 0)]
-    for code in range(1, CODES):
-        changes.append((edges[-1] + 0.5, code))
-        edges.append(edges[-1] + delay.hold_ns(code - 1, code))
-    return changes, edges
+    return delay.timed(list(range(CODES)), FIRST_EDGE_NS, delay.hold_ns)
 
 
 def code_lines(changes):

@@ -83,21 +83,21 @@ def schedule():
     EARLY_EDGES edges, given as {code: edges}.
     """
     codes = sequence()
-    changes, edges = [(0.0, codes[0])], [SETTLE_NS]
-    for before, code in zip(codes, codes[1:]):
-        changes.append((edges[-1] + 0.5, code))
-        if before[0] != code[0]:
-            hold = COARSE_SETTLE_NS
-        elif code in CHECK_CODES:
-            hold = CHECK_HOLD_NS
-        else:
-            hold = delay.hold_ns(before[0] << 6 | before[1], code[0] << 6 | code[1])
-        edges.append(edges[-1] + hold)
+    changes, edges = delay.timed(codes, SETTLE_NS, hold_ns)
     settled = dict(zip(codes, edges))
     drift = [settled[code] - DRIFT_WINDOW_NS for code in CHECK_CODES]
     early = {code: [time + 0.5 + cycle for cycle in range(EARLY_EDGES)]
              for (time, code), before in zip(changes[1:], codes) if code[0] != before[0]}
     return codes, changes, edges, drift, early
+
+
+def hold_ns(before, code):
+    """How long a (coarse, fine) code is held after the one before it."""
+    if before[0] != code[0]:
+        return COARSE_SETTLE_NS
+    if code in CHECK_CODES:
+        return CHECK_HOLD_NS
+    return delay.hold_ns(before[0] << 6 | before[1], code[0] << 6 | code[1])
 
 
 def whole_deck():
