@@ -168,7 +168,8 @@ def reference_step(fine, held):
 
 def main():
     header, netlist, folder = spicerun.environment()
-    reference_runs = os.environ.get("SIGNOFF_CORNER") == REFERENCE_CORNER and not os.environ.get("SIGNOFF_SEED")
+    reference_runs = (os.environ.get("SIGNOFF_CORNER") == REFERENCE_CORNER and not os.environ.get("SIGNOFF_SEED")
+                      and not os.environ.get("SIGNOFF_PASSIVES"))
     try:
         # Sweep, and the settled reference step beside it, one thread a run
         with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:

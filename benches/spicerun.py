@@ -19,11 +19,56 @@ class SimulationError(RuntimeError):
 
 
 def environment():
-    """The corner's header, the cells' netlist and the run folder that signoff gives a command."""
+    """The corner's header, the cells' netlist and the run folder that signoff gives a command.
+
+    A row may name the passives' corner apart from the devices' with the parameter passives
+    (at = {passives = "bcs"}), for the crossings of the specification's ranges that no corner
+    covers; the header then takes the kit's resistor, capacitor and HBT sections of that corner.
+    """
     try:
-        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as missing:
         raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    passives = os.environ.get("SIGNOFF_PASSIVES")
+    if passives is not None:
+        folder.mkdir(parents=True, exist_ok=True)
+        crossing = folder / "header_passives.spice"
+        crossing.write_text(passives_header(header.read_text(), passives))
+        header = crossing
+    return header, netlist, folder
+
+
+PASSIVE_SECTIONS = {"cornerRES.lib": "res", "cornerCAP.lib": "cap", "cornerHBT.lib": "hbt"}
+
+
+def passives_header(text, passives):
+    """The header with its resistor, capacitor and HBT sections at the corner passives (typ, bcs or wcs).
+
+    The header's own line .param passives=..., which ngspice can't read, is left out.
+    """
+    if passives not in ("typ", "bcs", "wcs"):
+        raise SimulationError(f"passives must be typ, bcs or wcs, not '{passives}'")
+    found = set()
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        # signoff writes the row's parameter into the header too, where ngspice can't read a word
+        if re.fullmatch(r"\.param\s+passives\s*=\s*(\w+)", line.strip(), re.I):
+            if line.split("=")[1].strip() != passives:
+                raise SimulationError(f"the header's '{line.strip()}' differs from passives {passives}")
+            continue
+        if len(words) == 3 and words[0].lower() == ".lib" and Path(words[1]).name in PASSIVE_SECTIONS:
+            kind = PASSIVE_SECTIONS[Path(words[1]).name]
+            if not re.fullmatch(rf"{kind}_(typ|bcs|wcs)(_mismatch)?", words[2]):
+                raise SimulationError(f"unexpected section '{words[2]}' in the header's line '{line}'")
+            if kind in found:
+                raise SimulationError(f"the header loads {Path(words[1]).name} twice")
+            found.add(kind)
+            line = f"{words[0]} {words[1]} {re.sub(r'_(typ|bcs|wcs)', '_' + passives, words[2], count=1)}"
+        lines.append(line)
+    if missing := sorted(set(PASSIVE_SECTIONS.values()) - found):
+        raise SimulationError(f"the header has no {', '.join(missing)} section to set to {passives}")
+    return "\n".join(lines) + "\n"
 
 
 def deck(title, body, header, netlist, levels=("coarse_delay", "skew_trim")):

@@ -1,4 +1,4 @@
-"""Tests of the delay bench's code schedule and the jitter bench's noise reading."""
+"""Tests of the delay bench's code schedule, the jitter bench's noise reading and the passives' header."""
 
 import sys
 from pathlib import Path
@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import delay  # noqa: E402
 import jitter  # noqa: E402
 import measure  # noqa: E402
+import spicerun  # noqa: E402
 
 
 def test_schedule_holds_taps_four_cycles_the_last_tap_until_settled_and_fine_codes_one_or_two():
@@ -110,3 +111,41 @@ def test_stage_noise_fails_when_a_stage_has_no_generators():
     text = "\n".join(line for line in noise_log({}).splitlines() if "xcoarse.xd4." not in line)
     with pytest.raises(measure.MeasureError):
         jitter.stage_noise(text)
+
+
+HEADER = """* ss_hot
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.temp 85
+.param vdd=1.08
+.param passives=bcs
+"""
+
+
+def test_passives_header_sets_the_three_passive_sections_and_leaves_the_devices():
+    text = spicerun.passives_header(HEADER, "bcs")
+    assert ".lib /kit/models/cornerRES.lib res_bcs" in text
+    assert ".lib /kit/models/cornerCAP.lib cap_bcs" in text
+    assert ".lib /kit/models/cornerHBT.lib hbt_bcs" in text
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss" in text and "dio_ss" in text
+    assert "wcs" not in text and "passives" not in text
+
+
+def test_passives_header_keeps_the_mismatch_sections():
+    text = spicerun.passives_header(HEADER.replace("res_wcs", "res_wcs_mismatch").replace("passives=bcs", "passives=typ"), "typ")
+    assert "res_typ_mismatch" in text and "cap_typ" in text
+
+
+@pytest.mark.parametrize("header, passives", [
+    (HEADER, "nokit"),
+    (HEADER.replace(".lib /kit/models/cornerCAP.lib cap_wcs\n", ""), "bcs"),
+    (HEADER.replace("hbt_wcs", "hbt_fast"), "bcs"),
+    (HEADER + ".lib /kit/models/cornerRES.lib res_typ\n", "bcs"),
+    (HEADER, "wcs"),
+])
+def test_passives_header_fails_on_a_missing_garbled_or_unlike_section(header, passives):
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.passives_header(header, passives)
