@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 # Device sizes, kept equal to xschem/fine_delay.sch (um)
 PAIR_W, PAIR_L, PAIR_FINGERS = 16.0, 0.13, 8
-TAIL_W, TAIL_L, TAIL_FINGERS = 144.0, 0.39, 36
+TAIL_W, TAIL_L, TAIL_FINGERS = 180.0, 0.39, 36
 LOAD_W, LOAD_L = 2.0, 2.3
 LOAD_PARTS = 2
 UNIT_SIDE = 1.4

@@ -36,12 +36,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=l22 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 280 0 0 0 {name=l23 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 320 30 0 1 {name=l24 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 150 0 0 {name=M3 l=0.39u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 150 0 0 {name=M3 l=0.39u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 120 0 1 {name=l26 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 130 150 0 0 {name=l27 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 170 180 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 150 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {18 tail units (0.9 mA) as one device of 36 fingers of the unit's 4u width, so it copies the replica unit} 210 130 0 0 0.2 0.2 {}
+T {18 tail units (0.9 mA) as one device of 36 fingers of half the unit's 10u width, so it copies the replica unit} 210 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CP0 model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l34 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 0 430 0 1 {name=l35 sig_type=std_logic lab=plate_p0}

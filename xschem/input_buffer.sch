@@ -29,12 +29,12 @@ C {lab_pin.sym} 300 -130 0 1 {name=p16 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 260 -100 0 0 {name=p17 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 300 -70 0 1 {name=p18 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 300 -100 0 1 {name=p19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 130 100 0 0 {name=MTAIL l=0.39u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 100 0 0 {name=MTAIL l=0.39u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 150 70 0 1 {name=p20 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 110 100 0 0 {name=p21 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 150 130 0 1 {name=p22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 150 100 0 1 {name=p23 sig_type=std_logic lab=vss}
-T {16 tail units of 8u/0.39u, 0.8 mA} 190 80 0 0 0.2 0.2 {}
+T {16 tail units of 10u/0.39u, 0.8 mA} 190 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -300 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 1 {name=p24 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 600 -270 0 1 {name=p25 sig_type=std_logic lab=vss}

@@ -51,12 +51,12 @@ C {lab_pin.sym} 20 -280 0 1 {name=p32 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} -20 -250 0 0 {name=p33 sig_type=std_logic lab=a_n}
 C {lab_pin.sym} 20 -220 0 1 {name=p34 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 20 -250 0 1 {name=p35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MTAILA l=0.39u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MTAILA l=0.39u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 70 0 1 {name=p36 sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} -120 100 0 0 {name=p37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -80 130 0 1 {name=p38 sig_type=std_logic lab=src_a}
 C {lab_pin.sym} -80 100 0 1 {name=p39 sig_type=std_logic lab=vss}
-T {16 tail units of 8u/0.39u on the mux bias line, 0.8 mA} -40 80 0 0 0.2 0.2 {}
+T {16 tail units of 10u/0.39u on the mux bias line, 0.8 mA} -40 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MB1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=p56 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 480 -100 0 0 {name=p57 sig_type=std_logic lab=b_p}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 720 -280 0 1 {name=p68 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 680 -250 0 0 {name=p69 sig_type=std_logic lab=b_n}
 C {lab_pin.sym} 720 -220 0 1 {name=p70 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 720 -250 0 1 {name=p71 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MTAILB l=0.39u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MTAILB l=0.39u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=p72 sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 580 100 0 0 {name=p73 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 130 0 1 {name=p74 sig_type=std_logic lab=src_b}

@@ -8,25 +8,25 @@ C {ipin.sym} -300 -300 0 0 {name=p1 lab=vbn}
 C {opin.sym} -250 -300 0 0 {name=p2 lab=vbm}
 C {iopin.sym} -300 -260 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -230 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MREF l=0.39u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MREF l=0.39u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=p5 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} -20 100 0 0 {name=p6 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 130 0 1 {name=p7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=p8 sig_type=std_logic lab=vss}
-T {two tail units, 100 uA} 60 80 0 0 0.2 0.2 {}
+T {one tail unit, 50 uA} 60 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MMIR l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=p9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=p10 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 -70 0 1 {name=p11 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 -100 0 1 {name=p12 sig_type=std_logic lab=vdd}
-T {mirror input, long L for matching} 60 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MOUT l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror input, long L for matching; at 50 uA its Vsg leaves MREF's drain above the knee at ss (at 100 uA it left 0.14 V, and the mux tails 22 % short)} 60 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MOUT l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=p13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -100 0 0 {name=p14 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 320 -70 0 1 {name=p15 sig_type=std_logic lab=vbm}
 C {lab_pin.sym} 320 -100 0 1 {name=p16 sig_type=std_logic lab=vdd}
-T {1:3, 300 uA into the diodes} 360 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MDIODE l=0.39u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:6, 300 uA into the diodes} 360 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MDIODE l=0.39u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=p17 sig_type=std_logic lab=vbm}
 C {lab_pin.sym} 280 100 0 0 {name=p18 sig_type=std_logic lab=vbm}
 C {lab_pin.sym} 320 130 0 1 {name=p19 sig_type=std_logic lab=diode_source}

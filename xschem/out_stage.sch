@@ -21,12 +21,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=l11 sig_type=std_logic lab=swing}
 C {lab_pin.sym} 280 0 0 0 {name=l12 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 320 30 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 150 0 0 {name=M8 l=0.39u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 150 0 0 {name=M8 l=0.39u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 120 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 130 150 0 0 {name=l16 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 170 180 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 150 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {16 tail units, 0.8 mA; the swing node's slope is this current over its load} 210 130 0 0 0.2 0.2 {}
+T {15 tail units, about 0.83 mA at tt with the replica's share for the pair's off side; the swing node's slope is this current over its load} 210 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M6 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l20 sig_type=std_logic lab=mirror}

@@ -135,12 +135,18 @@ C {lab_pin.sym} 2540 0 0 0 {name=p85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2580 30 0 1 {name=p86 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 2580 0 0 1 {name=p87 sig_type=std_logic lab=vss}
 T {a 10u two-finger pair over 15 is 0.67u, widened to 0.9u so its tail node matches (narrow-width Vth)} 2630 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 200 0 0 {name=MUNIT l=0.39u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 200 0 0 {name=MUNIT l=0.39u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 170 0 1 {name=p88 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 2540 200 0 0 {name=p89 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2580 230 0 1 {name=p90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 200 0 1 {name=p91 sig_type=std_logic lab=vss}
-T {one tail unit} 2630 180 0 0 0.2 0.2 {}
+T {one tail unit, 10u/0.39u: at 8u the tails kept 45 mV of Vds - Vdsat at ss_hot once the line held its full swing} 2630 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -500 0 0 {name=MPOFF l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 -530 0 1 {name=p200 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2540 -500 0 0 {name=p201 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2580 -470 0 1 {name=p202 sig_type=std_logic lab=replica_tail}
+C {lab_pin.sym} 2580 -500 0 1 {name=p203 sig_type=std_logic lab=vss}
+T {the pair's off side, a copy of MPAIR with its gate at the low input level (vref); its current adds to RREF's, so the loop sets I_on - I_off to iref and a stage that a full swing drives gives a full swing where the off device conducts (slow, hot, low R)} 2630 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2240 400 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2240 370 0 0 {name=p92 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 2240 430 0 0 {name=p93 sig_type=std_logic lab=vss}

@@ -3,7 +3,7 @@ delay_cell output noise at the crossing and edge slope
 * supply and tail bias
 vsupply vdd 0 dc {vdd}
 ibias vdd vbn dc 50u
-xbias vbn vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
+xbias vbn vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
 xlow select_off vdd 0 sg13g2_tielo
 
 * noise check, 1 kohm of rppd on 1 pF must give 64 uV at 27 C

@@ -5,7 +5,7 @@ vsupply vdd 0 dc {vdd}
 
 * bias the tails with one unit at 50 uA
 ibias vdd vbn dc 50u
-xbias vbn vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
+xbias vbn vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
 
 * build a driver like the mux2 ahead of fine_delay
 .subckt driver in_p in_n out_p out_n vbn vdd vss
@@ -13,7 +13,7 @@ xload_p vdd out_p vss rppd w=2e-6 l=2.82e-6 m=1 b=0
 xload_n vdd out_n vss rppd w=2e-6 l=2.82e-6 m=1 b=0
 xpair_p out_n in_p tail vss sg13_lv_nmos w=10u l=0.13u ng=5 m=1
 xpair_n out_p in_n tail vss sg13_lv_nmos w=10u l=0.13u ng=5 m=1
-xtail tail vbn vss vss sg13_lv_nmos w=120u l=0.39u ng=30 m=1
+xtail tail vbn vss vss sg13_lv_nmos w=150u l=0.39u ng=30 m=1
 xwire_p out_p vss cparasitic c=5f
 xwire_n out_n vss cparasitic c=5f
 .ends

@@ -3,7 +3,7 @@ mux2 between two taps of a delay_cell line
 * supply and tail bias
 vsupply vdd 0 dc {vdd}
 ibias vdd vbn dc 50u
-xbias vbn vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
+xbias vbn vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
 
 * clock at CML levels from 50 ohm, 30 ps from 20 to 80%
 vsource_p source_p 0 pulse({vdd-0.3} {vdd} 0.2n 50p 50p 450p 1n)

@@ -3,7 +3,7 @@ mux2 output noise at the crossing and edge slope
 * supply and tail bias
 vsupply vdd 0 dc {vdd}
 ibias vdd vbn dc 50u
-xbias vbn vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
+xbias vbn vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
 xhigh select_on vdd 0 sg13g2_tiehi
 xlow select_off vdd 0 sg13g2_tielo
 

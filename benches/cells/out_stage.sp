@@ -6,7 +6,7 @@ vstage vdd_stage 0 dc {vdd}
 
 * bias the tails with one unit at 50 uA
 ibias vdd vbn dc 50u
-xbias vbn vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
+xbias vbn vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
 
 * drive CML levels from 50 ohm with 30 ps edges
 vsource_p source_p 0 pulse({vdd-0.3} {vdd} 0.5n 50p 50p 450p 1n)

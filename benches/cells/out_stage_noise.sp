@@ -5,7 +5,7 @@ vsupply vdd 0 dc {vdd}
 
 * bias the tails with one unit at 50 uA
 ibias vdd vbn dc 50u
-xbias vbn vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
+xbias vbn vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
 
 * check rppd noise, 1 kohm with 1 pF (cap_cmim of 25.8 um square) gives 64 uV rms
 vcheck check_in 0 dc 0 ac 1

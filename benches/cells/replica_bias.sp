@@ -16,21 +16,21 @@ xload_n vdd out_n 0 rppd w=2e-6 l=2.82e-6 m=1 b=0
 xpair_p out_n in_p tail 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 xpair_n out_p in_n tail 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 vmeter tail unit_drain 0
-xunit1 unit_drain vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit2 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit3 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit4 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit5 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit6 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit7 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit8 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit9 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit10 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit11 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit12 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit13 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit14 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
-xunit15 tail vbn 0 0 sg13_lv_nmos w=8u l=0.39u ng=2 m=1
+xunit1 unit_drain vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit2 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit3 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit4 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit5 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit6 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit7 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit8 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit9 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit10 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit11 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit12 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit13 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit14 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
+xunit15 tail vbn 0 0 sg13_lv_nmos w=10u l=0.39u ng=2 m=1
 
 .control
 op
