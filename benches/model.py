@@ -221,13 +221,16 @@ def settle_tau(changes):
     """Time constant of the delay's approach after a coarse change, from the largest change.
 
     changes is a list of delays for each change: edges from 0.5 ns after it, one a cycle, and
-    last the settled delay. The first two edges against the settled delay give the time constant.
+    last the settled delay. The first two successive edges on the same side of the settled delay,
+    the later one nearer, give the time constant; where the delay overshoots after the change,
+    the approach is read from the overshoot on.
     """
     worst = max(changes, key=lambda edges: abs(edges[0] - edges[-1]))
-    first, second = worst[0] - worst[-1], worst[1] - worst[-1]
-    if first == 0 or second == 0 or (first > 0) != (second > 0) or abs(second) >= abs(first):
-        raise measure.MeasureError(f"no exponential approach in {worst}")
-    return 1000.0 / math.log(first / second)
+    errors = [edge - worst[-1] for edge in worst[:-1]]
+    for first, second in zip(errors, errors[1:]):
+        if first != 0 and second != 0 and (first > 0) == (second > 0) and abs(second) < abs(first):
+            return 1000.0 / math.log(first / second)
+    raise measure.MeasureError(f"no exponential approach in {worst}")
 
 
 def run_model(params, folder):

@@ -597,3 +597,73 @@ In the search the first fine pass starts in the window after the last coarse
 change, so its compare for fine bit 5 sees about 0.5 ps of that approach at
 ss_hot, and its compare for bit 0, 40 ns later, under 0.1 ps. These are
 estimates from the tap runs above, not a bench figure.
+
+Swing lost at slow devices with low-resistance passives
+-------------------------------------------------------
+
+At ss devices, 1.08 V and 85 C with bcs passives the search left 36.1 ps with
+the reference 30 ps early, saturated at code (0, 0), and 2.60 ps with it 30 ps
+late (signoff sim of bench search at ss_hot with passives=bcs). The crossings
+had been run on the cell benches only, whose tails take a fixed 50 uA unit.
+Exploration runs of the whole macro at code (0, 0) (transient and DC, not part
+of CI) found two causes:
+
+- The mux tails carried 0.65 mA against the delay cells' 0.84 mA at every ss
+  corner (0.77 against 0.84 mA at tt). mux_bias's 4u PMOS diode needed 0.94 V
+  of Vsg at 100 uA there, which left its reference device's drain at 0.14 V,
+  in triode.
+- The replica set the tail current for the pair's on side alone. With a fixed
+  iref the swing is iref x R_ref, 0.27 V per side at bcs, and at slow, hot
+  devices the off side still conducts at that input, so a stage that a full
+  swing drives gives less than a full swing. The DC gain at balance was 1.04
+  for a delay cell and 0.89 for a mux, and the swing fell from 252 mV at tap 0
+  to 163 mV at tap 7 and 126 mV after the muxes. clk_out's edge slowed to
+  45.9 ps (20 to 80 %) against ref_clk's 32.4 ps, the delay at code (0, 0)
+  grew to 412 ps, and the arbiter's balance point moved by 2.4 to 3.2 ps.
+  The line ran short of its swing at the other corners too (about 260 mV at
+  tap 7 and 230 mV after the muxes at tt).
+
+The fix keeps the structure. mux_bias's reference is one unit at 50 uA into
+the same 4u PMOS, whose Vsg then leaves the reference device's drain above its
+knee, and a 1:6 mirror feeds the six diode units as before. The replica has a
+second copy of its pair device, MPOFF, whose gate and drain sit on vref, the
+low input level: its current adds to R_ref's, so the loop sets the on side's
+current less the off side's to iref, and a stage driven by the full swing
+gives the full swing at every corner. The tail current rises where the off
+side conducts: at ss_bcs by 12 %, at tt by 6 % and at ff_cold by 9 %
+(operating point). Holding its full swing at ss_hot (0.33 V with wcs
+resistors), the line then kept only 45 mV of Vds - Vdsat on its tails against
+the project's 50 mV, so the tail unit is now 10u/0.39u in place of 8u/0.39u
+in every cell and in the replica, and the drawn fine buffer's tail has 36
+fingers of 5u. out_stage takes 15 units in place of 16, and with the
+replica's share for the off side its tail carries about what 16 units did, so
+that the power at tt stays within 16 mW.
+
+Attempts, each run on the whole macro with the extracted fine buffer:
+
+==============================================  ==================================================
+Change                                          Result
+==============================================  ==================================================
+mux_bias alone                                  swing 163 mV after the muxes and delay at (0, 0)
+                                                377 ps at ss_bcs, so early arrivals still saturate
+                                                (exploration runs)
+16u pairs in the line and the muxes             swing held better (203 mV after the muxes), but the
+                                                coarse step grew 21 % at ff_cold, which would take
+                                                fine_over_coarse to about 1.05 (exploration runs)
+the replica's off side with the on side's       residuals 0.64 and 0.08 ps at ss_bcs, but 16.47 mW
+gate at the previous stage's high level         at tt against 16 (search bench)
+off side with the on side's gate at vdd, 8u     residuals 0.54 and 0.82 ps at ss_bcs and 15.95 mW at
+tail units                                      tt, but 45 mV of tail headroom at ss_hot (search and
+                                                delay benches)
+as above with 10u units                         headroom 54 mV, but 16.03 mW at tt
+as above with half of mux_bias's current        15.76 mW, but the largest coarse step at ss_hot
+                                                read 2.1 ps longer, because vbm settled more slowly
+                                                after each coarse change
+as built                                        see the README's results table
+==============================================  ==================================================
+
+With the mux tails at their full current the delay overshoots after a coarse
+change that moves the level-2 or level-3 mux: at tt, 0.5 ns after the change
+from tap 3 to tap 4 it read 7.5 ps short and a cycle later 2.9 ps long. The
+model bench's fit of SETTLE_TAU_PS then found no exponential approach and
+stopped, so it now reads the approach from the overshoot on (model page).

@@ -6,8 +6,9 @@ in it. Each finding below names the case that failed, its severity, what was
 built, and the run that covers it. Findings R1 to R11 come from the first
 review of the plan; C1 and C2 come from a second review of the plan and the
 specification. F1 to F9 come from the review of the first cut's results, V1
-to V12 from the review of the plan's revision after the first cut, and D1 and
-D2 from a review of the landed design's benches and documents. Where a run
+to V12 from the review of the plan's revision after the first cut, D1 and
+D2 from a review of the landed design's benches and documents, and D3 from a
+run of the whole path at a crossing of the specification's ranges. Where a run
 is named, it is a bench of ``signoff/skew_trim.toml`` or
 ``signoff/fine_delay.toml`` or a project test, and the figures it gave are in
 the README's results table.
@@ -300,3 +301,9 @@ the README's results table.
      - moderate
      - Each is stated in the datasheet.
      - datasheet, sections Ports, Production trim and Characteristics.
+   * - D3
+     - At ss, 1.08 V, 85 C and bcs passives the line's swing shrank and the
+       search missed row (4).
+     - serious
+     - mux_bias saturated; the replica counts the off side; 10u tail units.
+     - rows ending in _ss_bcs.

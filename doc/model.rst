@@ -37,8 +37,12 @@ pessimistic end, because the edge reaches the muxes and the fine buffer a few
 hundred ps later. A fit of SETTLE_TAU_PS must use the same reference. A code
 with unknown bits leaves the line as it was.
 
-The model bench fits SETTLE_TAU_PS from the first two edges after its largest
-coarse change, against that code's settled delay. After a coarse change the
+The model bench fits SETTLE_TAU_PS from the first two successive edges after
+its largest coarse change that lie on the same side of that code's settled
+delay. The macro's delay can overshoot after a coarse change: at tt the change
+from tap 3 to tap 4 reads 7.5 ps short 0.5 ns after it and 2.9 ps long a
+cycle later, and the fit then reads the approach from the overshoot on, which
+one exponential from the old delay does not follow either. After a coarse change the
 macro's delay also has a slower part, as the mux tails' bias settles (about
 0.5 ps left 4 ns after the change and 0.05 ps after 25 ns at ss_hot), which one
 exponential does not follow, and after power-up the replica loop takes about

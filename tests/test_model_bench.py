@@ -62,11 +62,25 @@ def test_settle_tau_takes_the_largest_change():
     assert model.settle_tau([falling]) == pytest.approx(300.0, rel=1e-6)
 
 
+def test_settle_tau_reads_the_approach_from_an_overshoot_on():
+    # 6 ps short, then 2 ps long, then 2/e ps long: the approach from the overshoot takes one cycle
+    overshoot = [194.0, 202.0, 200.0 + 2.0 / math.e, 200.0]
+    assert model.settle_tau([overshoot]) == pytest.approx(1000.0, rel=1e-6)
+    assert model.settle_tau([[206.0, 198.0, 200.0 - 2.0 / math.e, 200.0]]) == pytest.approx(1000.0, rel=1e-6)
+
+
 def test_settle_tau_fails_without_an_approach():
     with pytest.raises(measure.MeasureError):
-        model.settle_tau([[100.0, 101.0, 100.5, 100.0]])
+        model.settle_tau([[100.0, 100.5, 101.0, 100.0]])
     with pytest.raises(measure.MeasureError):
         model.settle_tau([[100.0, 100.0, 100.0, 100.0]])
+    # growing, in either direction, or crossing at every edge
+    with pytest.raises(measure.MeasureError):
+        model.settle_tau([[101.0, 102.0, 103.0, 100.0]])
+    with pytest.raises(measure.MeasureError):
+        model.settle_tau([[99.0, 98.0, 97.0, 100.0]])
+    with pytest.raises(measure.MeasureError):
+        model.settle_tau([[101.0, 99.5, 100.2, 100.0]])
 
 
 def test_largest_error_in_both_orders():
