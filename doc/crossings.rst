@@ -57,8 +57,12 @@ weak there, and both are listed rather than mended:
 - The out_stage converter's tail keeps only 39 to 47 mV of Vds - Vdsat at its
   crossing at ss_bcs and ss_cold (it is in saturation, and the project's
   tail_headroom row covers the line and the fine buffer, not this stage).
-- The fine range at ff_hot_low and ss_bcs is the smallest of all, which is
-  why the ff 1.08 V 85 C crossing is a row (fine_over_coarse_ff_hot_low, 1.38
-  on the whole path with the extracted fine buffer in the CI run named in the
-  README). The passives-against-transistors crossings were run on the cells
-  only, not on the whole path.
+- The fine range at ff_hot_low and ss_bcs is the smallest of all on the cell
+  benches. Both crossings are rows on the whole path with the extracted fine
+  buffer: fine_over_coarse_ff_hot_low reads 1.428, and at ss_bcs the fine
+  steps run from 0.546 to 0.707 ps, the ratio is 1.817, the tail headroom
+  51.9 mV and the search leaves 0.380 and 0.471 ps (clean-clone CI run on
+  commit f49fa8d). ff_wcs was run on the cells only, not on the whole path.
+
+The cell-bench figures in the table come from ``scripts/crossings`` on commit
+65c92d5 (2026-12-23).

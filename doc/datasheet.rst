@@ -12,8 +12,9 @@ and finds the code that lines the two up. In production you run the search
 once, store the code, and load it at every power-up.
 
 The macro runs from one supply of 1.08 to 1.32 V at 0 to 85 C and draws a
-50 uA reference current. A replica bias sets every CML tail for a swing of
-0.3 V per side.
+50 uA reference current. A replica bias sets every CML tail so that each
+stage passes on a swing of iref x 6 kohm of rppd per side: 0.3 V at typical
+resistors, and 0.27 to 0.33 V over the resistor corners with a fixed iref.
 
 Ports
 -----
@@ -98,7 +99,7 @@ total test time per channel                152     sum of the above, 152 ns at 1
 =========================================  ======  ==================================
 
 The search bench counted 149 cycles from start to done at every corner, and
-150 at ff_cold with the reference early (clean-clone CI run on commit 5196d8a, 2026-12-23). It rounds the time
+150 at ff_cold with the reference early (clean-clone CI run on commit f49fa8d, 2026-12-23). It rounds the time
 from start's rise to done's rise up to whole nanoseconds, and that time
 includes the part of a cycle between start's rise and the next ctrl_clk edge
 and the controller's 1.115 ns from its clock to done. The logic bench gave a
@@ -159,7 +160,11 @@ edges, so their delays do not cancel.
 The reference edge must reach ref_in 255 ps after clk_in's edge (crossing to
 crossing), and the search is specified for 30 ps either side of that. The
 window of arrivals that the line can align at each corner is given under
-Characteristics. The window common to every corner is 208 to 302 ps.
+Characteristics. The window common to every corner is 184 to 290 ps. With
+the two crossings of the ranges that are run on the whole path, ss devices
+with bcs passives and ff devices with bcs passives, both at 1.08 V and 85 C,
+it is 188 to 290 ps, which holds the specified 225 to 285 ps (delay bench in
+the clean-clone CI run on commit f49fa8d).
 
 Timing inside the window
 ------------------------
@@ -170,7 +175,7 @@ decision, all inside the window. The first link is the controller's own:
 
     Controller clock to code: 1.115 ns at the kit's slow library (1.08 V,
     125 C), from the routed and extracted controller (bench flow in the
-    clean-clone CI runs on commits f7015c9 and 5196d8a), and 0.70 ns at the typical
+    clean-clone CI runs on commits f7015c9 and f49fa8d), and 0.70 ns at the typical
     library, read from the same flow database outside the bench. The SDC
     bounds it at 1.17 ns.
 
@@ -179,21 +184,19 @@ corner. The other
 links come from the model's parameter sets, which the model bench fitted on
 the whole macro with the extracted fine buffer and the other blocks as
 schematics, every code read settled (``signoff sim`` of bench model at each
-corner on 2026-12-23, commit 6235549):
+corner on 2026-12-23, circuit of commit 65c92d5):
 
 ================================================  =======  =======  =======  =======  ===============
 Link (model fit)                                  tt       ss_cold  ss_hot   ff_cold  Parameter
 ================================================  =======  =======  =======  =======  ===============
-line settling time constant after a code change   795 ps   233 ps   349 ps   607 ps   SETTLE_TAU_PS
-ctrl_clk rise after ref_clk rise                  663 ps   707 ps   709 ps   643 ps   CTRL_CLK_PS
+line settling time constant after a code change   444 ps   303 ps   318 ps   690 ps   SETTLE_TAU_PS
+ctrl_clk rise after ref_clk rise                  664 ps   710 ps   710 ps   643 ps   CTRL_CLK_PS
 early settled after the later edge, 1 ps skew     252 ps   418 ps   419 ps   166 ps   DECISION_PS
 ================================================  =======  =======  =======  =======  ===============
 
-With 1.115 ns from the clock to the code, three of the logic bench's 368 case
-runs leave more than 1 ps, the worst 1.13 ps at ss_hot (logic bench in the
-clean-clone CI run on commit 5196d8a). Each is a decision of
-1 ps or less that reaches the synchroniser late, and one of them (late_5_8 at
-ss_hot) still misses with 600 ps from the clock to the code.
+With 1.115 ns from the clock to the code, none of the logic bench's 368 case
+runs leaves more than 1 ps; the worst leaves 0.993 ps at ss_hot (logic bench in
+the clean-clone CI run on commit f49fa8d).
 
 A coarse change moves the whole path most of the way within a few
 nanoseconds, but it is still 0.2 to 0.6 ps short of its final delay 4 ns
@@ -207,13 +210,13 @@ and 484 ps after the later edge at ss_cold and ss_hot (schematic, design
 notes, section Arbiter decisions before the sampling edge). The synchroniser
 samples about 730 ps after the compared edges at ss_cold. The bench reads
 early from 100 ps before ctrl_clk rises and read no compare wrong at any
-corner in the clean-clone CI run on commit 5196d8a.
+corner in the clean-clone CI run on commit f49fa8d.
 
 Bad inputs and mode changes
 ---------------------------
 
 The logic bench runs each of these cases with every parameter set, and every
-case ends as stated (logic bench in the clean-clone CI run on commit 5196d8a).
+case ends as stated (logic bench in the clean-clone CI run on commit f49fa8d).
 
 =============================================  ===============================================
 Input                                          Result
@@ -244,7 +247,7 @@ Characteristics
 ---------------
 
 The figures in this table come from ``signoff run`` on both configurations in
-the clean-clone CI run on commit 5196d8a (2026-12-23). In every bench the fine buffer is its C-only
+the clean-clone CI run on commit f49fa8d (2026-12-23). In every bench the fine buffer is its C-only
 extraction from the drawn layout, and every other block is a schematic with
 junction areas and estimated wire loads. The search bench runs the
 controller's RTL in Icarus inside ngspice, with its code and swap 1.115 ns
@@ -253,27 +256,27 @@ after each clock edge.
 =============================================  =========  =========  =========  =========  ==========
 Characteristic                                 tt         ss_cold    ss_hot     ff_cold    Bench
 =============================================  =========  =========  =========  =========  ==========
-delay clk_in to clk_out at code (0, 0)         277.5 ps   342.0 ps   361.8 ps   223.3 ps   delay
-delay ref_in to ref_clk                        108.1 ps   152.0 ps   153.6 ps   80.5 ps    delay
-largest coarse step                            20.5 ps    21.0 ps    21.9 ps    19.9 ps    delay
-smallest fine step                             0.517 ps   0.700 ps   0.727 ps   0.358 ps   delay
-largest fine step                              0.655 ps   0.897 ps   0.928 ps   0.448 ps   delay
-fine range                                     36.5 ps    49.6 ps    51.2 ps    25.2 ps    delay
-fine range over largest coarse step            1.781      2.363      2.343      1.268      delay
-total range                                    176.0 ps   191.3 ps   198.6 ps   159.3 ps   delay
-ref_in arrival that can be aligned (ps)        169 to     190 to     208 to     143 to     delay
-                                               345        381        407        302
-smallest tail Vds less Vdsat                   230 mV     64.3 mV    57.9 mV    381 mV     delay
-residual, reference 30 ps early                0.697 ps   0.822 ps   0.148 ps   0.445 ps   search
-residual, reference 30 ps late                 0.545 ps   0.286 ps   0.351 ps   0.449 ps   search
+delay clk_in to clk_out at code (0, 0)         265.4 ps   328.8 ps   337.1 ps   215.1 ps   delay
+delay ref_in to ref_clk                        107.8 ps   152.3 ps   153.5 ps   79.9 ps    delay
+largest coarse step                            19.9 ps    21.0 ps    21.5 ps    19.2 ps    delay
+smallest fine step                             0.514 ps   0.687 ps   0.682 ps   0.361 ps   delay
+largest fine step                              0.624 ps   0.848 ps   0.855 ps   0.450 ps   delay
+fine range                                     35.5 ps    47.9 ps    47.8 ps    24.9 ps    delay
+fine range over largest coarse step            1.777      2.280      2.225      1.295      delay
+total range                                    171.9 ps   189.5 ps   193.1 ps   154.7 ps   delay
+ref_in arrival that can be aligned (ps)        158 to     177 to     184 to     135 to     delay
+                                               330        366        377        290
+smallest tail Vds less Vdsat                   209 mV     62.1 mV    54.5 mV    345 mV     delay
+residual, reference 30 ps early                0.095 ps   0.435 ps   0.553 ps   0.373 ps   search
+residual, reference 30 ps late                 0.201 ps   0.795 ps   0.440 ps   0.402 ps   search
 search length, early and late (cycles)         149, 149   149, 149   149, 149   150, 149   search
-power during the search                        14.90 mW   12.9 mW    12.8 mW    17.1 mW    search
-jitter at code (7, 63), estimate from .noise   347 fs     315 fs     448 fs     317 fs     jitter
+power during the search                        15.84 mW   13.3 mW    13.6 mW    18.5 mW    search
+jitter at code (7, 63), estimate from .noise   292 fs     284 fs     364 fs     252 fs     jitter
 arbiter compares read wrong                    0          0          0          0          arbiter
 arbiter offset                                 0 ps       0 ps       0 ps       0 ps       arbiter
-replica-bias phase margin                      80.0 deg   79.1 deg   82.2 deg   79.1 deg   bias_loop
+replica-bias phase margin                      82.2 deg   80.7 deg   83.8 deg   81.8 deg   bias_loop
 bias settling after the later 1 us ramp        0 ns       0 ns       0 ns       0 ns       startup
-drawn fine_delay alone, largest fine step      0.670 ps   0.907 ps   0.934 ps   0.460 ps   fine_steps
+drawn fine_delay alone, largest fine step      0.648 ps   0.869 ps   0.870 ps   0.449 ps   fine_steps
 =============================================  =========  =========  =========  =========  ==========
 
 Each residual is one placement of the reference within a fine step, and
@@ -299,10 +302,17 @@ The same run gives these rows off the four corners:
 ==============================================================  ==================  ==========
 Characteristic                                                  Figure              Bench
 ==============================================================  ==================  ==========
-fine range over largest coarse step, ff devices, 1.08 V, 85 C   1.380               delay
-16 mismatch samples at ss_cold, fine steps                      0.651 to 0.932 ps   delay
-16 mismatch samples at ss_cold, fine range over coarse step     1.750 to 2.319      delay
-fine step 3 to 4 at ss_hot, on the sweep and from held codes    0.928 and 0.916 ps  delay
+fine range over largest coarse step, ff devices, 1.08 V, 85 C   1.428               delay
+ss devices with bcs passives, 1.08 V, 85 C: fine steps          0.546 to 0.707 ps   delay
+same: fine range over largest coarse step, total range          1.817, 176.9 ps     delay
+same: delay at code (0, 0), ref_in to ref_clk                   340.2, 152.1 ps     delay
+same: ref_in arrival that can be aligned                        188 to 365 ps       delay
+same: smallest tail Vds less Vdsat                              51.9 mV             delay
+same: residual, reference 30 ps early and late                  0.380, 0.471 ps     search
+same: search length, early and late (cycles)                    149, 149            search
+16 mismatch samples at ss_cold, fine steps                      0.661 to 0.930 ps   delay
+16 mismatch samples at ss_cold, fine range over coarse step     1.773 to 2.206      delay
+fine step 3 to 4 at ss_hot, on the sweep and from held codes    0.855 and 0.835 ps  delay
 ==============================================================  ==================  ==========
 
 .. image:: delay.png
@@ -312,7 +322,7 @@ fine step 3 to 4 at ss_hot, on the sweep and from held codes    0.928 and 0.916 
    :alt: Fine step against fine code at every corner
 
 Both plots are drawn from the delay bench's whole-path logs.
-Both come from the clean-clone CI run on commit 5196d8a. ``scripts/plot_delay.py`` draws the fine sweep and
+Both come from the clean-clone CI run on commit f49fa8d. ``scripts/plot_delay.py`` draws the fine sweep and
 the coarse taps, and ``scripts/plot_fine_steps.py`` draws each fine step
 against its code with the specification's limits. Each footnote names the
 run.
@@ -326,25 +336,24 @@ signoff, and the macro is not signed off while any of them stands.
 ======================================  ===================  ================================  ===================================
 Row                                     Limit                Figure                            Source
 ======================================  ===================  ================================  ===================================
-jitter at code (7, 63)                  at most 150 fs       347 fs at tt, 448 fs at ss_hot    jitter bench, CI run 5196d8a
-fine range over largest coarse step     at least 1.3         1.268 at ff_cold                  delay bench, CI run 5196d8a
-logic bench worst residual              at most 1.0 ps       1.13 ps in 3 of 368 case runs     logic bench, model, CI run 5196d8a
-controller setup slack, slow library    at least 0 ns        -0.238 ns                         bench flow, CI run 5196d8a
-total power, macro and controller       at most 16 mW        14.90 + 2.63 = 17.53 mW at tt     search and flow benches, CI run 5196d8a
-stretch, largest fine step              at most 0.5 ps       missed at every corner but        delay bench, CI run 5196d8a
+jitter at code (7, 63)                  at most 150 fs       292 fs at tt, 364 fs at ss_hot    jitter bench, CI run f49fa8d
+fine range over largest coarse step     at least 1.3         1.295 at ff_cold                  delay bench, CI run f49fa8d
+controller setup slack, slow library    at least 0 ns        -0.238 ns                         bench flow, CI run f49fa8d
+total power, macro and controller       at most 16 mW        15.84 + 2.63 = 18.47 mW at tt     search and flow benches, CI run f49fa8d
+stretch, largest fine step              at most 0.5 ps       missed at every corner but        delay bench, CI run f49fa8d
                                                              ff_cold
-stretch, jitter                         at most 100 fs       missed at every corner            jitter bench, CI run 5196d8a
+stretch, jitter                         at most 100 fs       missed at every corner            jitter bench, CI run f49fa8d
 ======================================  ===================  ================================  ===================================
 
 The jitter row stays open after three recorded attempts, because closing it
 needs about twice the line's current and three to four times the output
 converter's, beyond the 16 mW limit. The fine range misses 1.3 coarse steps
-at ff_cold while the largest fine step is 0.928 ps at ss_hot, because
-out_stage's delay grows as its input edge slows and so widens the fine range's
-spread over the corners. A bank with about 3 to 7 % more switched capacitance
-would meet both rows if both scale with it, with under 3 % margin on each.
-That is an estimate, and no such bank is drawn (design notes, section Drawn
-bank sized between two rows).
+at ff_cold by 0.4 % while the largest fine step is 0.855 ps at ss_hot,
+because out_stage's delay grows as its input edge slows and so widens the
+fine range's spread over the corners. A bank with 0.5 to 16 % more switched
+capacitance would meet both rows if both scale with it. That is an estimate
+from the figures above, and no such bank is drawn (design notes, section
+Drawn bank sized between two rows).
 
 The controller meets setup at the fast library (0.192 ns), hold at both
 (0.214 and 0.077 ns) and has no routing or antenna violation, but it misses
@@ -363,36 +372,36 @@ clk_in, integrates each gain stage's own device noise at its own node to
 10 GHz, and divides it by that node's slope on the edge at code (7, 63). The
 stages add as a root sum of squares.
 
-At tt (jitter bench in the clean-clone CI run on commit 5196d8a, fine buffer extracted, other blocks
+At tt (jitter bench in the clean-clone CI run on commit f49fa8d, fine buffer extracted, other blocks
 schematic):
 
 ===========================  ===========  =============  ===========
 Stage                        Noise (uV)   Slope (mV/ps)  Jitter (fs)
 ===========================  ===========  =============  ===========
-input_buffer                 402.6        11.143         36.1
-delay_cell 1                 389.3        9.299          41.9
-delay_cell 2                 389.9        7.654          50.9
-delay_cell 3                 389.8        6.811          57.2
-delay_cell 4                 389.8        6.305          61.8
-delay_cell 5                 389.9        5.980          65.2
-delay_cell 6                 389.1        5.768          67.5
-delay_cell 7                 402.3        5.868          68.6
-mux2 level 1                 393.5        5.382          73.1
-mux2 level 2                 392.9        5.007          78.5
-mux2 level 3                 386.9        4.613          83.9
-fine_delay                   210.6        2.057          102.4
-out_stage pair and mirror    1016.2       4.255          238.8
-out_stage inverter 1         1102.0       12.956         85.1
-out_stage inverter 2         797.3        31.243         25.5
-line, eleven stages                                      211.7
-out_stage, three stages                                  254.8
-total                                                    346.7
+input_buffer                 405.2        11.573         35.0
+delay_cell 1                 391.6        9.902          39.5
+delay_cell 2                 392.1        8.359          46.9
+delay_cell 3                 392.1        7.575          51.8
+delay_cell 4                 392.1        7.118          55.1
+delay_cell 5                 392.1        6.832          57.4
+delay_cell 6                 391.3        6.652          58.8
+delay_cell 7                 404.8        6.827          59.3
+mux2 level 1                 401.8        6.747          59.6
+mux2 level 2                 401.3        6.675          60.1
+mux2 level 3                 395.2        6.479          61.0
+fine_delay                   212.2        2.618          81.1
+out_stage pair and mirror    1027.0       5.097          201.5
+out_stage inverter 1         1101.7       14.583         75.5
+out_stage inverter 2         797.5        32.949         24.2
+line, eleven stages                                      178.5
+out_stage, three stages                                  216.5
+total                                                    292.1
 ===========================  ===========  =============  ===========
 
 The line's stages all carry about the same noise, and their jitter grows
-along the line because the edge slows from 11.1 to 4.6 mV/ps. At ss_hot the
-same run gave 448 fs in all, with 253 fs from the line, 152 fs from the
-fine buffer and 310 fs from out_stage's converter pair. The plot shows every
+along the line because the edge slows from 11.6 to 6.5 mV/ps. At ss_hot the
+same run gave 364 fs in all, with 210 fs from the line, 112 fs from the
+fine buffer and 250 fs from out_stage's converter pair. The plot shows every
 stage at every corner.
 
 .. image:: jitter.png
@@ -416,12 +425,12 @@ ss_hot and ff_cold. Give the set's path at compile time
 module with ```include `PARAMS``, and pass each localparam to the model by
 name. ``make model-params`` writes the four sets from the model bench's logs
 of the last signoff run. The model differs from the whole macro by at most
-0.10, 0.18, 0.04 and 0.10 ps at tt, ss_cold, ss_hot and ff_cold, at five
+0.09, 0.30, 0.17 and 0.09 ps at tt, ss_cold, ss_hot and ff_cold, at five
 codes that no fit uses, among them (3, 63) and (4, 0) on either side of a
 coarse boundary, every delay read once it has settled (model bench in the
-clean-clone CI run on commit 5196d8a, extracted fine buffer). The sets in
+clean-clone CI run on commit f49fa8d, extracted fine buffer). The sets in
 model/params come from ``signoff sim`` of the same bench at each corner on
-2026-12-23 at commit 6235549, which gave the same figures.
+2026-12-23 on the circuit of commit 65c92d5, which gave the same figures.
 
 The model's equations and its bench inputs (reference arrival, added offset,
 late decisions, missing reference) are given in the document Real-number

@@ -295,10 +295,13 @@ total                                649 / 839    310 / 398    312 / 403
 
 Attempt 2 is kept. The drawn bank then needed 1.4 um units to keep its range
 (see below), which slows the fine edge at code 63 to 2.1 mV/ps at tt. With
-the extracted fine buffer the CI run named in the README gave 347 fs at tt
-and 448 fs at ss_hot: the fine buffer 102 and 152 fs and out_stage's converter
-239 and 310 fs, the line as in attempt 2. The line now dominates: its eleven stages come
-to 212 fs at tt and 253 fs at ss_hot, with out_stage and the fine buffer
+the extracted fine buffer the clean-clone CI run on commit 5196d8a gave 347 fs
+at tt and 448 fs at ss_hot: the fine buffer 102 and 152 fs and out_stage's
+converter 239 and 310 fs, the line as in attempt 2. Once the line kept its
+swing (section Swing lost at slow devices with low-resistance passives), the
+CI run named in the README gave 292 and 364 fs: the line 179 and 210 fs, the
+fine buffer 81 and 112 fs and the converter 202 and 250 fs. In the earlier run the line dominated: its eleven stages
+came to 212 fs at tt and 253 fs at ss_hot, with out_stage and the fine buffer
 removed entirely. Each stage's noise is close to its load's kT/C with an
 excess factor near 2, and its jitter grows along the line because the edge
 slows from 11 mV/ps at t0 to 4.6 mV/ps at the last mux at tt (3.6 mV/ps at
@@ -655,11 +658,16 @@ gate at the previous stage's high level         at tt against 16 (search bench)
 off side with the on side's gate at vdd, 8u     residuals 0.54 and 0.82 ps at ss_bcs and 15.95 mW at
 tail units                                      tt, but 45 mV of tail headroom at ss_hot (search and
                                                 delay benches)
-as above with 10u units                         headroom 54 mV, but 16.03 mW at tt
+as above with 10u units                         headroom 54 mV at ss_hot and 52 at ss_bcs, but
+                                                16.03 mW at tt
 as above with half of mux_bias's current        15.76 mW, but the largest coarse step at ss_hot
                                                 read 2.1 ps longer, because vbm settled more slowly
                                                 after each coarse change
-as built                                        see the README's results table
+as built: off side with the on side's gate      residuals 0.38 and 0.47 ps, fine steps 0.55 to
+at vdd, 10u units, out_stage 15 units,          0.71 ps and tail headroom 51.9 mV at ss_bcs;
+mux_bias reference at 50 uA                     15.84 mW and tail headroom 54.5 mV at ss_hot; the
+                                                ff_cold ratio rose from 1.268 to 1.295 (clean-clone
+                                                CI run on commit f49fa8d)
 ==============================================  ==================================================
 
 With the mux tails at their full current the delay overshoots after a coarse

@@ -183,9 +183,9 @@ the README's results table.
      - At the ff crossing with 1.08 V and 85 C the fine range was 1.285 times
        the largest coarse step.
      - serious
-     - The drawn unit grew to 1.4 um, and the crossing now reads 1.38. It is
+     - The drawn unit grew to 1.4 um, and the crossing now reads 1.43. It is
        a row of the project's configuration (fine_over_coarse_ff_hot_low).
-       The ratio is lowest at ff_cold now (1.27, open), because out_stage's
+       The ratio is lowest at ff_cold now (1.295, open), because out_stage's
        delay still grows with a slower input edge (design notes).
      - delay bench at ff_cold with 1.08 V and 85 C, and at ff_cold.
    * - F7
@@ -220,10 +220,10 @@ the README's results table.
        ff 1.08 V 85 C crossing, and 0.69 R dC cannot size the bank.
      - serious
      - The bank is sized from the steps measured at clk_out on the drawn,
-       extracted block. Read settled, the ratio is 1.78 at tt and 1.38 at the
-       crossing, but 1.27 at ff_cold (open), and the largest step is 0.93 ps
-       at ss_hot (met). A bank 2.5 to 7 % larger would meet both with under
-       3 % margin, an estimate not yet drawn (design notes).
+       extracted block. Read settled, the ratio is 1.78 at tt and 1.43 at the
+       crossing, but 1.295 at ff_cold (open), and the largest step is 0.86 ps
+       at ss_hot (met). A bank 0.5 to 16 % larger would meet both, an
+       estimate not yet drawn (design notes).
      - delay bench fine_over_coarse at every corner and at the crossing row;
        mc_fine_over_coarse.
    * - V3
@@ -267,8 +267,9 @@ the README's results table.
      - Neither budget case meets 150 fs at ss_hot.
      - serious
      - Three attempts are recorded in the design notes. The best is about
-       310 fs at tt and 400 fs at ss_hot with the schematic bank, and 347 and
-       448 fs with the drawn one, and the row stays open.
+       310 fs at tt and 400 fs at ss_hot with the schematic bank, and 292 and
+       364 fs with the drawn one and the line that keeps its swing, and the
+       row stays open.
      - jitter bench at every corner.
    * - V10
      - out_stage's first stage needs 1.4 to 2 mA for 50 to 60 fs.

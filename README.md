@@ -1,6 +1,6 @@
 # Sample-clock skew-trim macro for IHP SG13G2
 
-This hard macro moves one channel's 1 GHz sample edge of a two-way time-interleaved ADC in sub-picosecond steps, so that it can be lined up with the other channel's edge. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 85 C) and uses sg13_lv devices only. A coarse CML delay line with a tap multiplexer sets the delay in steps of about 21 ps, and a CML buffer loaded by a drawn, switched bank of cap_cmim units adds 63 fine steps of 0.36 to 0.93 ps. An on-chip successive-approximation search compares the delayed edge with a reference edge from the other channel and finds the 9-bit code. In production the code is stored and loaded at power-up.
+This hard macro moves one channel's 1 GHz sample edge of a two-way time-interleaved ADC in sub-picosecond steps, so that it can be lined up with the other channel's edge. It runs from one 1.2 V supply (1.08 to 1.32 V, 0 to 85 C) and uses sg13_lv devices only. A coarse CML delay line with a tap multiplexer sets the delay in steps of about 20 ps, and a CML buffer loaded by a drawn, switched bank of cap_cmim units adds 63 fine steps of 0.36 to 0.86 ps. An on-chip successive-approximation search compares the delayed edge with a reference edge from the other channel and finds the 9-bit code. In production the code is stored and loaded at power-up.
 
 ## Block diagram
 
@@ -17,39 +17,41 @@ This hard macro moves one channel's 1 GHz sample edge of a two-way time-interlea
 
 ## Results
 
-All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit 5196d8a on 2026-12-23 (CI passed, with SIGNOFF PASS on fine_delay and SIGNOFF OPEN on skew_trim). The line, muxes, out_stage, arbiter and bias cells are schematics (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), and fine_delay is its C-only extraction from the drawn layout in every bench. The controller's figures come from the stock OpenROAD flow on its routed and extracted layout, and the logic bench's from the controller's RTL around the real-number model. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs).
+All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit f49fa8d on 2026-12-23 (CI passed, with SIGNOFF PASS on fine_delay and SIGNOFF OPEN on skew_trim). The line, muxes, out_stage, arbiter and bias cells are schematics (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), and fine_delay is its C-only extraction from the drawn layout in every bench. The controller's figures come from the stock OpenROAD flow on its routed and extracted layout, and the logic bench's from the controller's RTL around the real-number model. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs). The own rows at the crossings run the whole path at ff devices, 1.08 V, 85 C with bcs passives, and at ss devices, 1.08 V, 85 C with bcs passives (ss_bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| smallest fine step | at least 0.2 ps | 0.517 | 0.700 | 0.727 | 0.358 | met |
-| largest fine step | at most 1.0 ps (stretch 0.5) | 0.655 | 0.897 | 0.928 | 0.448 | met, stretch met only at ff_cold |
-| fine range over largest coarse step | at least 1.3 | 1.781 | 2.363 | 2.343 | 1.268 | open at ff_cold |
-| same, at ff devices, 1.08 V, 85 C (own row) | at least 1.3 | | | | 1.380 | met |
-| fine step 3 to 4 on the sweep less the same step from codes held alone (own row) | at most 0.03 ps | | | 0.012 | | met |
-| total range | at least 80 ps | 176.0 | 191.3 | 198.6 | 159.3 | met |
-| residual, reference 30 ps early | at most 1 ps | 0.697 | 0.822 | 0.148 | 0.445 | met (function_tt met) |
-| residual, reference 30 ps late | at most 1 ps | 0.545 | 0.286 | 0.351 | 0.449 | met |
+| smallest fine step | at least 0.2 ps | 0.514 | 0.687 | 0.682 | 0.361 | met |
+| largest fine step | at most 1.0 ps (stretch 0.5) | 0.624 | 0.848 | 0.855 | 0.450 | met, stretch met only at ff_cold |
+| fine range over largest coarse step | at least 1.3 | 1.777 | 2.280 | 2.225 | 1.295 | open at ff_cold |
+| same, at ff devices, 1.08 V, 85 C (own row) | at least 1.3 | | | | 1.428 | met |
+| fine step 3 to 4 on the sweep less the same step from codes held alone (own row) | at most 0.03 ps | | | 0.020 | | met |
+| total range | at least 80 ps | 171.9 | 189.5 | 193.1 | 154.7 | met |
+| residual, reference 30 ps early | at most 1 ps | 0.095 | 0.435 | 0.553 | 0.373 | met (function_tt met) |
+| residual, reference 30 ps late | at most 1 ps | 0.201 | 0.795 | 0.440 | 0.402 | met |
 | search length, early and late | at most 160 cycles | 149, 149 | 149, 149 | 149, 149 | 150, 149 | met |
-| mismatch, 16 samples at ss_cold: fine steps | 0.1 to 1.2 ps | | 0.651 to 0.932 | | | met |
-| mismatch, 16 samples at ss_cold: fine range over coarse step | at least 1.1 | | 1.750 to 2.319 | | | met |
-| jitter at code (7, 63), estimate from .noise | at most 150 fs (stretch 100) | 347 | 315 | 448 | 317 | open |
-| power of the macro during the search | at most 16 mW at tt | 14.90 | | | | met |
-| replica-bias phase margin | at least 60 deg | 80.0 | 79.1 | 82.2 | 79.1 | met |
+| ss_bcs (own rows): fine steps; fine range over coarse step; total range | 0.2 to 1.0 ps; at least 1.3; at least 80 ps | | | 0.546 to 0.707; 1.817; 176.9 | | met |
+| ss_bcs (own rows): residual early, late; search length; tail headroom | at most 1 ps; 160 cycles; at least 50 mV | | | 0.380, 0.471; 149, 149; 51.9 | | met |
+| mismatch, 16 samples at ss_cold: fine steps | 0.1 to 1.2 ps | | 0.661 to 0.930 | | | met |
+| mismatch, 16 samples at ss_cold: fine range over coarse step | at least 1.1 | | 1.773 to 2.206 | | | met |
+| jitter at code (7, 63), estimate from .noise | at most 150 fs (stretch 100) | 292 | 284 | 364 | 252 | open |
+| power of the macro during the search | at most 16 mW at tt | 15.84 | | | | met |
+| replica-bias phase margin | at least 60 deg | 82.2 | 80.7 | 83.8 | 81.8 | met |
 | bias settling after the later of two 1 us ramps (supply, iref) | at most 1000 ns | 0 | 0 | 0 | 0 | met |
-| tail headroom (own row) | at least 50 mV | 230 | 64.3 | 57.9 | 381 | met |
+| tail headroom (own row) | at least 50 mV | 209 | 62.1 | 54.5 | 345 | met |
 | arbiter compares read wrong at the controller's sampling edge (own row) | 0 | 0 | 0 | 0 | 0 | met |
-| model against the whole macro at five codes, largest difference | at most 1 ps | 0.104 | 0.183 | 0.038 | 0.099 | met |
-| check codes' largest move over the last 4 ns of their hold (own row) | at most 0.04 ps | 0.016 | 0.023 | 0.025 | 0.009 | met |
-| logic bench: worst residual over 92 cases, each parameter set | at most 1 ps | 1.129 (worst of the four sets) | | | | open |
+| model against the whole macro at five codes, largest difference | at most 1 ps | 0.086 | 0.300 | 0.167 | 0.090 | met |
+| check codes' largest move over the last 4 ns of their hold (own row) | at most 0.04 ps | 0.010 | 0.016 | 0.016 | 0.006 | met |
+| logic bench: worst residual over 92 cases, each parameter set | at most 1 ps | 0.993 (worst of the four sets) | | | | met |
 | logic bench: longest search, unknown outputs after reset | at most 160 cycles, 0 | 150, 0 | | | | met |
 | controller setup slack, slow and fast libraries | at least 0 ns | -0.238, 0.192 | | | | open at slow |
 | controller hold slack, slow and fast libraries | at least 0 ns | 0.214, 0.077 | | | | met |
 | controller route and antenna violations | 0 | 0 | | | | met |
 | controller power at the search's activity | at most 16 mW | 2.63 | | | | met |
-| total power, macro and controller (goal) | at most 16 mW | 17.53 | | | | open |
-| drawn fine_delay alone: largest fine step (fine_steps bench) | at most 1.0 ps | 0.670 | 0.907 | 0.934 | 0.460 | met |
+| total power, macro and controller (goal) | at most 16 mW | 18.47 | | | | open |
+| drawn fine_delay alone: largest fine step (fine_steps bench) | at most 1.0 ps | 0.648 | 0.869 | 0.870 | 0.449 | met |
 
-fine_delay passes DRC and LVS (4245 um2) and is signed off in its own configuration. Three of the four planted faults turn a passing check into a failing one: an MSB unit drawn on the fine[4] line (layout), a 2p wire load on the replica's vrep node (bias_loop), and fine bits 3 and 4 swapped at the top cell's buffers, which moves the model bench's check codes by up to 4.9 ps at tt. The fourth, a vote computed in one cycle from the raw samples, deepens the controller's vote path, but it cannot count as caught while setup at the slow library fails without it. The fine range reaches 1.27 coarse steps at ff_cold against 1.3, while the largest fine step is 0.93 ps at ss_hot, so both rows leave only a few percent between them. The jitter row is open after three recorded attempts. The controller misses setup at the kit's slow library (1.08 V, 125 C) after nine recorded attempts, and it draws 2.63 mW against the plan's 1.5 mW, so the macro and the controller together draw 17.5 mW. The design notes give the figures and what would close each of these. Every delay behind the fine steps and the model is read once the bias has settled (design notes, Delays read before they settled). The coarse taps are still read 4 ns after each change, which can leave a tap up to about 0.6 ps short.
+fine_delay passes DRC and LVS (4245 um2) and is signed off in its own configuration. Three of the four planted faults turn a passing check into a failing one: an MSB unit drawn on the fine[4] line (layout), a 2p wire load on the replica's vrep node (bias_loop), and fine bits 3 and 4 swapped at the top cell's buffers, which moves the model bench's check codes by up to 4.7 ps at tt. The fourth, a vote computed in one cycle from the raw samples, deepens the controller's vote path, but it cannot count as caught while setup at the slow library fails without it. The fine range reaches 1.295 coarse steps at ff_cold against 1.3, while the largest fine step is 0.86 ps at ss_hot. The jitter row is open after three recorded attempts. The controller misses setup at the kit's slow library (1.08 V, 125 C) after nine recorded attempts, and it draws 2.63 mW against the plan's 1.5 mW, so the macro and the controller together draw 18.5 mW. The replica now sets each tail so that a stage driven by the full swing passes on the full swing, counting the current that the pair's off side still draws, and the mux tails now take their full current; together they cost about 6 % more power at tt (15.84 against 14.90 mW before), and out_stage's tail went from 16 units to 15 to keep the macro within 16 mW (design notes, Swing lost at slow devices with low-resistance passives). The design notes give the figures and what would close each of these. Every delay behind the fine steps and the model is read once the bias has settled (design notes, Delays read before they settled). The coarse taps are still read 4 ns after each change, which can leave a tap up to about 0.6 ps short.
 
 With the supply and iref each ramped over 1 us, vbn reaches its 2 % band around the closed loop's operating point before the later ramp ends in both power-up orders, so the settling figure is 0 ns. A faster power-up is not covered by it, and a search should start only once the bias has settled (datasheet, Production trim). Each residual in the table is one placement of the reference within a fine step, and another placement can leave up to about one fine step (datasheet, Characteristics).
 
@@ -57,11 +59,11 @@ With the supply and iref each ramped over 1 us, vbn reaches its 2 % band around 
 
 The delay, fine-step and jitter plots are made by `scripts/plot_delay.py`, `scripts/plot_fine_steps.py` and `scripts/plot_jitter.py` from the bench logs of the same CI run (for example `python3 scripts/plot_jitter.py build/signoff/skew_trim --run-name "..."`), and the layout picture by `layout/plot.py` (`make doc/fine_delay_layout.png`).
 
-The real-number model of delay against code (`model/skew_trim_model.sv`, see [doc/model.rst](doc/model.rst)) is fitted by the model bench on the whole macro at each corner and checked against it at five codes that no fit uses, every delay read settled. The logic bench runs the controller in Icarus around the model with the four parameter sets (`make model-params` writes them from the model bench's logs): three of its 368 case runs miss 1 ps, each a decision of 1 ps or less that reaches the synchroniser late, and they are listed in its log. The controller and its flow are described in [doc/controller.rst](doc/controller.rst). Every open row is listed, with its reason, in `signoff/pending`, which CI prints. Each block's cell bench was also run at the crossings outside the locked corners; see [doc/crossings.rst](doc/crossings.rst).
+The real-number model of delay against code (`model/skew_trim_model.sv`, see [doc/model.rst](doc/model.rst)) is fitted by the model bench on the whole macro at each corner and checked against it at five codes that no fit uses, every delay read settled. The logic bench runs the controller in Icarus around the model with the four parameter sets (`make model-params` writes them from the model bench's logs): none of its 368 case runs misses 1 ps (worst 0.993 ps). The controller and its flow are described in [doc/controller.rst](doc/controller.rst). Every open row is listed, with its reason, in `signoff/pending`, which CI prints. Each block's cell bench was also run at the crossings outside the locked corners, and two crossings run on the whole path in every CI run; see [doc/crossings.rst](doc/crossings.rst).
 
 ## Run time
 
-That run of `.ci/run` took 36 minutes 8 seconds on 8 cores, with 205.1 minutes of user and 1.4 minutes of system CPU time, which is 3 % over the project's 200-minute CPU budget: a 2-core machine would need about 105 minutes, under the 120-minute stop. The ngspice runs' own elapsed times, summed over corners and samples from the run folders, were about 110 minutes for delay (21 whole-macro runs of 142 ns, for four corners, the ff crossing and 16 mismatch samples, and two 9 ns runs at ss_hot), 67 for search (8 runs of 165 ns), 31 for model (a 250 ns whole-macro run and a short arbiter run at each corner), 8.5 for fine_steps (4 runs) and 7.7 for the planted model fault at tt; these ran side by side and slightly exceed their CPU time. Holding every fine-sweep and model code until it has settled added about 30 ns to each delay run and took the model's whole-macro runs from 66 ns to 250 ns, and aiming the model fault at typical alone saved three of its four reruns. The model bench took 470 CPU seconds at tt in that run.
+That run of `.ci/run` took 38 minutes 44 seconds on 8 cores, with 232.5 minutes of user and 1.6 minutes of system CPU time, which is 17 % over the project's 200-minute CPU budget: a 2-core machine would need about 117 minutes, just under the 120-minute stop. The ngspice runs' own elapsed times, summed over corners and samples from the run folders, were about 119 minutes for delay (22 whole-macro runs of 142 ns, for four corners, the two crossings and 16 mismatch samples, and two 9 ns runs at ss_hot), 85 for search (10 runs of 165 ns, the ss_bcs crossing's two among them), 33 for model (a 250 ns whole-macro run and a short arbiter run at each corner), 8.3 for fine_steps (4 runs) and 8.5 for the planted model fault at tt; these ran side by side and slightly exceed their CPU time. The ss_bcs crossing's rows added 4.6 minutes of delay and 10.8 of search; against the run on commit 5196d8a (206.5 CPU minutes) the other runs took about 14 minutes more in all on the mended line (delay 4.5, search 7, model 2.2). Holding every fine-sweep and model code until it has settled added about 30 ns to each delay run and took the model's whole-macro runs from 66 ns to 250 ns, and aiming the model fault at typical alone saved three of its four reruns.
 
 ## What you need
 
@@ -77,7 +79,7 @@ That run of `.ci/run` took 36 minutes 8 seconds on 8 cores, with 205.1 minutes o
 | Python 3 with pytest (and matplotlib for the plot scripts) | bench scripts and their tests |
 | IHP SG13G2 under `PDK_ROOT` | devices, corners and standard cells |
 
-`make` netlists the cells, draws fine_delay and runs the trim search at typical, with the reference 30 ps early and 30 ps late side by side, and prints the bench's log, with each code the search tries, as it runs. The trim alone took 5 minutes of wall time and 9.9 CPU minutes (`signoff sim` of bench search at tt on 2026-12-22, before the controller's output delay came from the flow), and the CI run above gave residuals of 0.70 and 0.54 ps in 149 cycles at tt. `make layout` draws fine_delay into build/gds/, and `make flow` runs the controller through the OpenROAD flow (about 2 CPU minutes). `make check` runs the own tests, draws the layout, and then runs `signoff run` on every configuration in `signoff/`, and prints the open items. `scripts/crossings` runs every cell bench at the crossings. `.ci/run` installs what is missing and calls `make check`. While you design, `signoff sim signoff/skew_trim.toml BENCH --corner tt --samples 0` runs one bench, and `scripts/dev_sim CORNER DECK` runs a cell bench from `benches/cells/`.
+`make` netlists the cells, draws fine_delay and runs the trim search at typical, with the reference 30 ps early and 30 ps late side by side, and prints the bench's log, with each code the search tries, as it runs. The trim alone took 5 minutes of wall time and 9.9 CPU minutes (`signoff sim` of bench search at tt on 2026-12-22, before the controller's output delay came from the flow), and the CI run above gave residuals of 0.09 and 0.20 ps in 149 cycles at tt. `make layout` draws fine_delay into build/gds/, and `make flow` runs the controller through the OpenROAD flow (about 2 CPU minutes). `make check` runs the own tests, draws the layout, and then runs `signoff run` on every configuration in `signoff/`, and prints the open items. `scripts/crossings` runs every cell bench at the crossings. `.ci/run` installs what is missing and calls `make check`. While you design, `signoff sim signoff/skew_trim.toml BENCH --corner tt --samples 0` runs one bench, and `scripts/dev_sim CORNER DECK` runs a cell bench from `benches/cells/`.
 
 The project needs `signoff` and is judged by it. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that `signoff/pending` lists, and the macro is not signed off while any row stands there.
 
