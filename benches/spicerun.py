@@ -51,12 +51,12 @@ def passives_header(text, passives):
     found = set()
     lines = []
     for line in text.splitlines():
-        words = line.split()
         # signoff writes the row's parameter into the header too, where ngspice can't read a word
-        if re.fullmatch(r"\.param\s+passives\s*=\s*(\w+)", line.strip(), re.I):
-            if line.split("=")[1].strip() != passives:
+        if parameter := re.fullmatch(r"\.param\s+passives\s*=\s*(\w+)", line.strip(), re.I):
+            if parameter.group(1) != passives:
                 raise SimulationError(f"the header's '{line.strip()}' differs from passives {passives}")
             continue
+        words = line.split()
         if len(words) == 3 and words[0].lower() == ".lib" and Path(words[1]).name in PASSIVE_SECTIONS:
             kind = PASSIVE_SECTIONS[Path(words[1]).name]
             if not re.fullmatch(rf"{kind}_(typ|bcs|wcs)(_mismatch)?", words[2]):
