@@ -16,7 +16,10 @@ import spicerun
 sys.path.insert(0, str(spicerun.ROOT / "scripts"))
 import model_params  # noqa: E402
 
-OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
+# Integration method and maximum step of the whole-macro decks
+METHOD = "gear"
+STEP_PS = 5.0
+OPTIONS = f".options method={METHOD} reltol=1e-3 abstol=1e-12 vntol=1e-6"
 TAPS = 8
 
 # Holds
@@ -47,6 +50,13 @@ FIT_CODES = [63, 0, 1, 2, 4, 8, 16]
 # The taps are fitted at fine code 32 and the fine law at tap 7 alone, so the check codes
 # test the fine law at other taps and the tap table at other fine codes.
 CHECK_CODES = [(1, 21), (3, 63), (4, 0), (5, 42), (7, 10)]
+
+# Step check
+# The code through the most stages, held from the operating point and read on two edges, once at
+# the bench's step and once at half of it. Only the step differs between the two runs, so the
+# bias need not have settled.
+STEP_CODE = (7, 10)
+STEP_EDGES_NS = [4.0, 5.0]
 
 # Skews of the arbiter's decision-time run, in ps, the later edge alternating
 DECISION_SKEWS = [40.0, 10.0, 1.0, 0.2]
@@ -112,13 +122,31 @@ def whole_deck():
 {OPTIONS}
 {sources.macro(changes, REFERENCE_DELAY_NS)}
 .save in_p ref_p clk_out ref_clk ctrl_clk
-.tran 5p {edges[-1] + 0.8:.1f}n
+.tran {STEP_PS:g}p {edges[-1] + 0.8:.1f}n 0 {STEP_PS:g}p
 {delay.edge_measures(edges, "clk_out")}
 {delay.edge_measures(drift, "clk_out", "drift")}
 {chr(10).join(delay.edge_measures(times, "clk_out", f"early{index}_") for index, times in enumerate(early.values()))}
 .meas tran reference trig v(ref_p) val={{vdd-0.15}} rise=1 td={first - 0.2}n targ v(ref_clk) val={{vdd/2}} rise=1 td={first - 0.2}n
 .meas tran ctrl_clk trig v(ref_clk) val={{vdd/2}} rise=1 td={first - 0.2}n targ v(ctrl_clk) val={{vdd/2}} rise=1 td={first + 0.5}n
 """
+
+
+def step_deck(step_ps):
+    """STEP_CODE from the operating point, its delay read on each of STEP_EDGES_NS at a maximum step of step_ps."""
+    return f"""
+{OPTIONS}
+{sources.macro([(0.0, STEP_CODE[0] << 6 | STEP_CODE[1])], REFERENCE_DELAY_NS)}
+.save in_p clk_out
+.tran {step_ps:g}p {STEP_EDGES_NS[-1] + 0.8:.1f}n 0 {step_ps:g}p
+{delay.edge_measures(STEP_EDGES_NS, "clk_out")}
+"""
+
+
+def largest_change(before, after):
+    """Largest |after - before| over edges read in the same order in two runs."""
+    if len(before) != len(after) or not before:
+        raise measure.MeasureError(f"the runs read {len(before)} and {len(after)} edges")
+    return max(abs(second - first) for first, second in zip(before, after))
 
 
 def passives_deck():
@@ -290,6 +318,15 @@ def main():
         approach = [[whole[f"early{index}_{cycle}"] * 1e12 for cycle in range(EARLY_EDGES)] + [read[code]]
                     for index, code in enumerate(early)]
 
+        # The same code's delay at the bench's step and at half of it
+        print(f"step: code {STEP_CODE} at a {STEP_PS:g} ps and a {STEP_PS / 2:g} ps step", flush=True)
+        step_read = []
+        for name, step in (("step", STEP_PS), ("half_step", STEP_PS / 2)):
+            found = spicerun.run(spicerun.deck(f"model, step check at {step:g} ps", step_deck(step), header, netlist),
+                                 folder, name)
+            step_read.append([found[f"delay{index}"] * 1e12 for index in range(len(STEP_EDGES_NS))])
+        step_change = largest_change(*step_read)
+
         # Load resistor and bank unit
         print("passives: load resistor and bank unit", flush=True)
         found = spicerun.run(spicerun.deck("model, passives", passives_deck(), header, netlist, levels=()), folder, "passives")
@@ -336,9 +373,12 @@ def main():
     print(f"ngspice and Icarus CPU time {used.ru_utime + used.ru_stime:.1f} s, wall {time.time() - started:.1f} s")
     for code, moved in zip(CHECK_CODES, drift):
         print(f"code {code}: moved {moved:.3f} ps over the last {DRIFT_WINDOW_NS:g} ns of its hold")
+    for name, delays in zip(("the bench's", "half the"), step_read):
+        print(f"code {STEP_CODE} at {name} step: " + ", ".join(f"{value:.3f}" for value in delays) + " ps")
     print(f"largest difference at {worst}")
     print(f"error_ps = {error:.6g}")
     print(f"check_drift_ps = {max(drift):.6g}")
+    print(f"step_change_ps = {step_change:.6g}")
 
 
 if __name__ == "__main__":

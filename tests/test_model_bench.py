@@ -149,3 +149,32 @@ def test_check_codes_are_not_fit_codes():
     fit = {(tap, model.TAP_FINE) for tap in range(8)} | {(model.FIT_TAP, fine) for fine in model.FIT_CODES}
     assert not set(model.CHECK_CODES) & fit
     assert (3, 63) in model.CHECK_CODES and (4, 0) in model.CHECK_CODES
+
+
+def test_largest_change_in_both_orders():
+    assert model.largest_change([400.0, 401.0], [399.4, 401.2]) == pytest.approx(0.6)
+    assert model.largest_change([400.0, 401.0], [400.2, 400.4]) == pytest.approx(0.6)
+    assert model.largest_change([399.4, 401.2], [400.0, 401.0]) == pytest.approx(0.6)
+
+
+def test_largest_change_needs_the_same_edges():
+    with pytest.raises(measure.MeasureError):
+        model.largest_change([400.0, 401.0], [400.0])
+    with pytest.raises(measure.MeasureError):
+        model.largest_change([], [])
+
+
+def test_step_deck_holds_the_step_code_and_sets_the_maximum_step():
+    deck = model.step_deck(1.0)
+    assert ".tran 1p 5.8n 0 1p" in deck
+    assert model.OPTIONS in deck
+    code = model.STEP_CODE[0] << 6 | model.STEP_CODE[1]
+    for bit in range(9):
+        assert f"vcode{bit} code{bit} 0 pwl(0 {{{(code >> bit) & 1}*vdd}})" in deck
+    assert deck.count(".meas tran delay") == len(model.STEP_EDGES_NS)
+    assert f"td={model.STEP_EDGES_NS[0] - 0.2:.3f}n" in deck
+
+
+def test_whole_deck_runs_at_the_benchs_step():
+    assert f".tran {model.STEP_PS:g}p " in model.whole_deck()
+    assert f" 0 {model.STEP_PS:g}p\n" in model.whole_deck()
