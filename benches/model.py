@@ -16,10 +16,26 @@ import spicerun
 sys.path.insert(0, str(spicerun.ROOT / "scripts"))
 import model_params  # noqa: E402
 
-# Integration method and maximum step of the whole-macro decks
-METHOD = "gear"
-STEP_PS = 5.0
+# Integration of the whole-macro decks
+# Every delay that the fit and the check use is absolute, and the integration's error in it adds
+# up stage by stage: at code (7, 10) and tt, gear at a 5 ps step read 0.87 ps long, trapezoidal
+# at 5 ps 0.24, at 3 ps 0.09, at 2 ps 0.04 and at 1 ps 0.01 (against gear at 0.25 ps). The step
+# is held to STEP_PS only from just before each edge that is read until its output has crossed
+# (benches/stepped.py); in between, where the bias settles, it may reach COARSE_STEP_PS, which
+# moved a delay read after it by 0.002 ps. A 1 ps step, over slightly shorter windows, cost 25 %
+# more CPU time at tt.
+METHOD = "trap"
+STEP_PS = 2.0
+COARSE_STEP_PS = 10.0
 OPTIONS = f".options method={METHOD} reltol=1e-3 abstol=1e-12 vntol=1e-6"
+
+# Fine-step window around an edge read at time E: from E - READ_BEFORE_NS, until the slowest
+# settled code's output (about 0.56 ns at (7, 63), ss_hot) has crossed. The first edge also
+# times ctrl_clk (about 1 ns), and the first edge after a coarse change can come late (0.68 ns
+# after the change from tap 3 to tap 4 at ss_hot), so their windows reach further.
+READ_BEFORE_NS = 0.1
+READ_AFTER_NS = 0.7
+LATE_READ_AFTER_NS = 1.3
 TAPS = 8
 
 # Holds
@@ -122,7 +138,7 @@ def whole_deck():
 {OPTIONS}
 {sources.macro(changes, REFERENCE_DELAY_NS)}
 .save in_p ref_p clk_out ref_clk ctrl_clk
-.tran {STEP_PS:g}p {edges[-1] + 0.8:.1f}n 0 {STEP_PS:g}p
+.tran {COARSE_STEP_PS:g}p {edges[-1] + 0.8:.1f}n 0 {COARSE_STEP_PS:g}p
 {delay.edge_measures(edges, "clk_out")}
 {delay.edge_measures(drift, "clk_out", "drift")}
 {chr(10).join(delay.edge_measures(times, "clk_out", f"early{index}_") for index, times in enumerate(early.values()))}
@@ -131,13 +147,38 @@ def whole_deck():
 """
 
 
-def step_deck(step_ps):
-    """STEP_CODE from the operating point, its delay read on each of STEP_EDGES_NS at a maximum step of step_ps."""
+def whole_windows():
+    """Fine-step windows of the whole-macro deck, in ns: around every edge that it reads."""
+    _, _, edges, drift, early = schedule()
+    reads = [(edge - READ_BEFORE_NS, edge + READ_AFTER_NS) for edge in edges[1:] + drift]
+    reads += [(time - READ_BEFORE_NS, time + LATE_READ_AFTER_NS) for times in early.values() for time in times]
+    reads.append((edges[0] - READ_BEFORE_NS, edges[0] + LATE_READ_AFTER_NS))
+    return merged(reads)
+
+
+def merged(windows):
+    """Windows [(start, stop)] sorted, those that touch or overlap joined."""
+    joined = []
+    for start, stop in sorted(windows):
+        if joined and start <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], stop))
+        else:
+            joined.append((start, stop))
+    return joined
+
+
+def step_windows():
+    """Fine-step windows of the step check's deck, in ns."""
+    return merged([(edge - READ_BEFORE_NS, edge + READ_AFTER_NS) for edge in STEP_EDGES_NS])
+
+
+def step_deck(coarse_ps):
+    """STEP_CODE from the operating point, its delay read on each of STEP_EDGES_NS, at a coarse maximum step of coarse_ps."""
     return f"""
 {OPTIONS}
 {sources.macro([(0.0, STEP_CODE[0] << 6 | STEP_CODE[1])], REFERENCE_DELAY_NS)}
 .save in_p clk_out
-.tran {step_ps:g}p {STEP_EDGES_NS[-1] + 0.8:.1f}n 0 {step_ps:g}p
+.tran {coarse_ps:g}p {STEP_EDGES_NS[-1] + 0.8:.1f}n 0 {coarse_ps:g}p
 {delay.edge_measures(STEP_EDGES_NS, "clk_out")}
 """
 
@@ -309,7 +350,8 @@ def main():
         codes, _, _, _, early = schedule()
         print(f"whole: macro at taps 0 to 7 with fine code {TAP_FINE}, check codes {CHECK_CODES}, "
               f"fine codes {FIT_CODES} at tap {FIT_TAP}", flush=True)
-        whole = spicerun.run(spicerun.deck("model, whole macro", whole_deck(), header, netlist), folder, "whole")
+        whole = spicerun.run_stepped(spicerun.deck("model, whole macro", whole_deck(), header, netlist), folder, "whole",
+                                     whole_windows(), STEP_PS)
         read = dict(zip(codes, (whole[f"delay{index}"] * 1e12 for index in range(len(codes)))))
         taps = [read[(tap, TAP_FINE)] for tap in range(TAPS)]
         fine = {code: read[(FIT_TAP, code)] - read[(FIT_TAP, 0)] for code in [TAP_FINE] + FIT_CODES}
@@ -318,12 +360,13 @@ def main():
         approach = [[whole[f"early{index}_{cycle}"] * 1e12 for cycle in range(EARLY_EDGES)] + [read[code]]
                     for index, code in enumerate(early)]
 
-        # The same code's delay at the bench's step and at half of it
-        print(f"step: code {STEP_CODE} at a {STEP_PS:g} ps and a {STEP_PS / 2:g} ps step", flush=True)
+        # The same code's delay at the bench's steps and at half of them
+        print(f"step: code {STEP_CODE} at a {STEP_PS:g} ps step over its edges, {COARSE_STEP_PS:g} ps between, "
+              "and at half of both", flush=True)
         step_read = []
-        for name, step in (("step", STEP_PS), ("half_step", STEP_PS / 2)):
-            found = spicerun.run(spicerun.deck(f"model, step check at {step:g} ps", step_deck(step), header, netlist),
-                                 folder, name)
+        for name, divisor in (("step", 1), ("half_step", 2)):
+            found = spicerun.run_stepped(spicerun.deck(f"model, step check at {STEP_PS / divisor:g} ps", step_deck(COARSE_STEP_PS / divisor),
+                                                       header, netlist), folder, name, step_windows(), STEP_PS / divisor)
             step_read.append([found[f"delay{index}"] * 1e12 for index in range(len(STEP_EDGES_NS))])
         step_change = largest_change(*step_read)
 

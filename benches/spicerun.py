@@ -85,8 +85,34 @@ def run(text, folder, name, allowed_failures=(), progress=None):
     return values(run_text(text, folder, name, allowed_failures, progress))
 
 
-def run_text(text, folder, name, allowed_failures=(), progress=None):
-    """Run one deck; return its log. Any error or unexpected failed measure raises.
+def run_stepped(text, folder, name, windows, fine_ps):
+    """Run one deck with its step held to fine_ps inside windows [(start, stop)] in ns; return its printed values.
+
+    Every measure's trigger and target must fall inside a window, where the step was fine.
+    """
+    spans = ",".join(f"{start:.4f}:{stop:.4f}" for start, stop in windows)
+    command = [sys.executable, str(ROOT / "benches" / "stepped.py"), f"{name}.sp", f"{fine_ps:g}", spans]
+    text = run_text(text, folder, name, command=command)
+    outside = measures_outside(text, windows)
+    if outside:
+        raise SimulationError(f"{name}: {', '.join(outside[:5])} read outside the windows of a {fine_ps:g} ps step")
+    return values(text)
+
+
+MEASURE_TIMES = re.compile(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*{NUMBER}\s+targ\s*=\s*({NUMBER})\s+trig\s*=\s*({NUMBER})\s*$")
+
+
+def measures_outside(text, windows):
+    """Names of the measures whose printed targ or trig time lies outside every window [(start, stop)] in ns."""
+    outside = []
+    for name, *times in MEASURE_TIMES.findall(text):
+        if not all(any(start <= float(time) * 1e9 <= stop for start, stop in windows) for time in times):
+            outside.append(name.lower())
+    return outside
+
+
+def run_text(text, folder, name, allowed_failures=(), progress=None, command=None):
+    """Run one deck (with ngspice -b, or with command); return its log. Any error or unexpected failed measure raises.
 
     Lines of ngspice's output that match the pattern progress are echoed as they come.
     """
@@ -96,7 +122,7 @@ def run_text(text, folder, name, allowed_failures=(), progress=None):
     print(f"running {name} in {folder}", flush=True)
     # Keep stderr apart, because its notes can land inside a line of stdout.
     with tempfile.TemporaryFile("w+") as errors:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+        process = subprocess.Popen(command or ["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=errors, text=True)
         lines = []
         for line in process.stdout:
@@ -109,7 +135,7 @@ def run_text(text, folder, name, allowed_failures=(), progress=None):
     stdout = "".join(lines)
     log.write_text(stdout + "\n* stderr\n" + stderr)
     if returncode != 0:
-        raise SimulationError(f"ngspice exited with {returncode} on {name}; see {log}")
+        raise SimulationError(f"{'ngspice' if command is None else 'stepped.py'} exited with {returncode} on {name}; see {log}")
     if found := ERRORS.search(stdout + "\n" + stderr):
         raise SimulationError(f"ngspice reported '{found.group(0).strip()}' on {name}; see {log}")
     failed = [measure for measure in FAILED.findall(stdout) if measure.lower() not in allowed_failures]

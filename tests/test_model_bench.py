@@ -165,8 +165,8 @@ def test_largest_change_needs_the_same_edges():
 
 
 def test_step_deck_holds_the_step_code_and_sets_the_maximum_step():
-    deck = model.step_deck(1.0)
-    assert ".tran 1p 5.8n 0 1p" in deck
+    deck = model.step_deck(10.0)
+    assert ".tran 10p 5.8n 0 10p" in deck
     assert model.OPTIONS in deck
     code = model.STEP_CODE[0] << 6 | model.STEP_CODE[1]
     for bit in range(9):
@@ -175,6 +175,7 @@ def test_step_deck_holds_the_step_code_and_sets_the_maximum_step():
     assert f"td={model.STEP_EDGES_NS[0] - 0.2:.3f}n" in deck
 
 
-def test_whole_deck_runs_at_the_benchs_step():
-    assert f".tran {model.STEP_PS:g}p " in model.whole_deck()
-    assert f" 0 {model.STEP_PS:g}p\n" in model.whole_deck()
+def test_whole_deck_runs_at_the_coarse_step_between_windows():
+    assert f".tran {model.COARSE_STEP_PS:g}p " in model.whole_deck()
+    assert f" 0 {model.COARSE_STEP_PS:g}p\n" in model.whole_deck()
+    assert model.STEP_PS < model.COARSE_STEP_PS

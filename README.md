@@ -71,6 +71,7 @@ That run of `.ci/run` took 38 minutes 44 seconds on 8 cores, with 232.5 minutes 
 |---|---|
 | `signoff` | the project's sign-off command; its last line decides, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE d_cosim and the Icarus bridge (ivlng) | every bench |
+| ngspice's shared library, libngspice.so.0 (Python ctypes) | the model bench's whole-macro runs, held to a fine step around each edge they read (`benches/stepped.py`) |
 | xschem | netlists the leaf cells |
 | KLayout with the kit's PCells (`$PYTHON_EXE`, default /opt/eda/bin/python3) | draws fine_delay (`make layout`) |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
