@@ -183,20 +183,21 @@ The logic bench and the search bench both take the slow figure at every
 corner. The other
 links come from the model's parameter sets, which the model bench fitted on
 the whole macro with the extracted fine buffer and the other blocks as
-schematics, every code read settled (``signoff sim`` of bench model at each
-corner on 2026-12-23, circuit of commit 65c92d5):
+schematics, every code read settled and every edge read at a 2 ps step
+(``signoff sim`` of bench model at each corner on 2026-12-23, benches of
+commit 976da07, circuit of commit 65c92d5):
 
 ================================================  =======  =======  =======  =======  ===============
 Link (model fit)                                  tt       ss_cold  ss_hot   ff_cold  Parameter
 ================================================  =======  =======  =======  =======  ===============
-line settling time constant after a code change   444 ps   303 ps   318 ps   690 ps   SETTLE_TAU_PS
-ctrl_clk rise after ref_clk rise                  664 ps   710 ps   710 ps   643 ps   CTRL_CLK_PS
+line settling time constant after a code change   448 ps   303 ps   318 ps   697 ps   SETTLE_TAU_PS
+ctrl_clk rise after ref_clk rise                  664 ps   710 ps   710 ps   642 ps   CTRL_CLK_PS
 early settled after the later edge, 1 ps skew     252 ps   418 ps   419 ps   166 ps   DECISION_PS
 ================================================  =======  =======  =======  =======  ===============
 
 With 1.115 ns from the clock to the code, none of the logic bench's 368 case
-runs leaves more than 1 ps; the worst leaves 0.993 ps at ss_hot (logic bench in
-the clean-clone CI run on commit f49fa8d).
+runs leaves more than 1 ps; the worst leaves 0.994 ps at ss_cold and ss_hot
+(``signoff sim`` of bench logic on the parameter sets of commit 82452a9).
 
 A coarse change moves the whole path most of the way within a few
 nanoseconds, but it is still 0.2 to 0.6 ps short of its final delay 4 ns
@@ -292,6 +293,10 @@ the bias has settled. The taps, and with them the delay at code (0, 0) and the
 coarse steps, are read 4 ns after each code change from the operating point
 on, so a tap can read up to about 0.6 ps short of its settled delay at ss_hot,
 and tap 0 about 1 ps (design notes, section Delays read before they settled).
+The delay bench integrates at a 5 ps step (gear), which cancels in the steps,
+ranges and aligned window, but reads each absolute delay in this table about
+0.15 to 0.5 ps long (design notes, section Model fitted on delays that moved
+with the step).
 
 The arbiter offset is below the bench's resolution of 1/64 ps at every
 corner. The power excludes the controller, which runs in Icarus through d_cosim
@@ -425,12 +430,13 @@ ss_hot and ff_cold. Give the set's path at compile time
 module with ```include `PARAMS``, and pass each localparam to the model by
 name. ``make model-params`` writes the four sets from the model bench's logs
 of the last signoff run. The model differs from the whole macro by at most
-0.09, 0.30, 0.17 and 0.09 ps at tt, ss_cold, ss_hot and ff_cold, at five
+0.10, 0.20, 0.12 and 0.06 ps at tt, ss_cold, ss_hot and ff_cold, at five
 codes that no fit uses, among them (3, 63) and (4, 0) on either side of a
-coarse boundary, every delay read once it has settled (model bench in the
-clean-clone CI run on commit f49fa8d, extracted fine buffer). The sets in
-model/params come from ``signoff sim`` of the same bench at each corner on
-2026-12-23 on the circuit of commit 65c92d5, which gave the same figures.
+coarse boundary, every delay read once it has settled and at a step where it
+no longer moves: halving the step moves code (7, 10) by at most 0.034 ps
+(``signoff sim`` of bench model at each corner on 2026-12-23, benches of
+commit 976da07, circuit of commit 65c92d5, extracted fine buffer). The sets in
+model/params come from those runs.
 
 The model's equations and its bench inputs (reference arrival, added offset,
 late decisions, missing reference) are given in the document Real-number

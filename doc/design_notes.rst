@@ -675,3 +675,81 @@ change that moves the level-2 or level-3 mux: at tt, 0.5 ns after the change
 from tap 3 to tap 4 it read 7.5 ps short and a cycle later 2.9 ps long. The
 model bench's fit of SETTLE_TAU_PS then found no exponential approach and
 stopped, so it now reads the approach from the overshoot on (model page).
+
+Model fitted on delays that moved with the step
+-----------------------------------------------
+
+The model bench fitted and checked the model on one whole-macro run at a 5 ps
+maximum step with gear integration. The fine steps and the other delay rows
+are differences of two delays, in which the integration's error cancels, but
+the taps, the insertion delay, the reference path and the check codes are
+absolute delays, and the error adds up at every stage of the path. Read again
+with a 1 ps step, every check code came out shorter, by 0.48 to 0.93 ps at
+ss_cold, and the model then differed from the transistors by up to 1.10 ps
+there (a review's run of the bench's own deck on commit 9ca4e7d, with only the
+.tran changed; not rerun here). The model agreed with the run that it was
+fitted on, not with the transistors.
+
+The row model_step_converged now reads code (7, 10), the check code through
+the most stages, at the bench's step and at half of it. At the old step its
+delay moved by 0.620, 0.727, 0.542 and 0.589 ps at tt, ss_cold, ss_hot and
+ff_cold (the bench's two step decks, run outside signoff on the netlists of
+commit 9ca4e7d).
+
+At code (7, 10), tt, held from the operating point for 13 ns (exploration
+decks, not part of CI), the delay read long against gear at 0.25 ps by:
+
+=========================================  ========  ==========================
+Integration and maximum step               Error     CPU time, 13 ns
+=========================================  ========  ==========================
+gear, 5 ps (the old bench)                 0.87 ps   39 s
+gear, 1 ps                                 0.04 ps   152 s
+trapezoidal, 5 ps                          0.24 ps   36 s
+trapezoidal, 3 ps                          0.09 ps   50 s
+trapezoidal, 2 ps                          0.04 ps   75 s
+trapezoidal, 1 ps                          0.01 ps   132 s
+=========================================  ========  ==========================
+
+The CPU times come from runs six or more side by side. At ss_cold and ff_cold
+trapezoidal 2 ps read 0.035 ps long against gear at 0.5 ps. Gear at 5 ps with
+trtol 1 read 0.85 ps long, with maxord 3 0.87 ps, and with trtol 1 and chgtol
+1e-17, which lets the truncation error set the step, 0.25 ps in 98 s.
+
+A uniform trapezoidal 2 ps step over the bench's 250 ns run had not finished
+at tt after the bench's 20 minutes (signoff sim, 2026-12-23), about 2.5 times
+the old CPU time. The fine step is needed only over the edges that are read,
+not over the holds in which the bias settles. ``benches/stepped.py`` runs a
+deck in ngspice's shared library and holds the step to the fine value inside
+windows through the library's step callback. With a 10 ps step up to 0.1 ns
+before the edge and 1 ps after, the edge read 405.919 ps against 405.921 ps
+with a uniform 1 ps step.
+
+Attempts:
+
+==============================================  ==================================================
+Bench                                           Result (signoff sim of bench model)
+==============================================  ==================================================
+trapezoidal, uniform 2 ps                       not finished at tt in 20 minutes
+trapezoidal, 1 ps in windows 0.1 ns before to   tt: agreement 0.102 ps, step change 0.009 ps,
+0.7 ns after every read edge, 10 ps between     716 s; ss_cold and ss_hot stopped, because the
+                                                first edge after the change from tap 3 to tap 4
+                                                crossed 0.68 ns after its input at ss_hot, outside
+                                                its window (the bench fails such a read)
+as built: trapezoidal, 2 ps in windows that     agreement 0.098, 0.201, 0.121, 0.058 ps; step
+reach 1.3 ns after the first edge and after     change 0.031, 0.034, 0.026, 0.032 ps; 575, 576,
+each coarse change, 10 ps between               579, 564 s at tt, ss_cold, ss_hot, ff_cold
+                                                (benches of commit 976da07)
+==============================================  ==================================================
+
+Each window starts 0.1 ns before its edge; the bench fails a run in which a
+measure triggers or targets outside every window, and stepped.py fails one in
+which a step that overlaps a window is longer than the fine step. The
+parameter sets were regenerated from these runs, and the logic bench on them
+missed no case (worst residual 0.994 ps). INSERTION_PS is 0.34 to 0.49 ps
+shorter than at the old step, and code (7, 10) at ss_cold reads 477.488 ps
+against 478.423 ps.
+
+The delay and search benches keep gear at 5 ps: their rows are differences of
+edges (steps, ranges, the aligned window, residuals), but the absolute delays
+that the delay bench gives the datasheet's characteristics read about 0.15 to
+0.5 ps long.

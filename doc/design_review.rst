@@ -7,8 +7,9 @@ built, and the run that covers it. Findings R1 to R11 come from the first
 review of the plan; C1 and C2 come from a second review of the plan and the
 specification. F1 to F9 come from the review of the first cut's results, V1
 to V12 from the review of the plan's revision after the first cut, D1 and
-D2 from a review of the landed design's benches and documents, and D3 from a
-run of the whole path at a crossing of the specification's ranges. Where a run
+D2 from a review of the landed design's benches and documents, D3 from a
+run of the whole path at a crossing of the specification's ranges, and D4 from
+the model bench's deck rerun at a finer step. Where a run
 is named, it is a bench of ``signoff/skew_trim.toml`` or
 ``signoff/fine_delay.toml`` or a project test, and the figures it gave are in
 the README's results table.
@@ -308,3 +309,10 @@ the README's results table.
      - serious
      - mux_bias saturated; the replica counts the off side; 10u tail units.
      - rows ending in _ss_bcs.
+   * - D4
+     - The model was fitted and checked on delays read at a 5 ps gear step,
+       0.4 to 0.9 ps long.
+     - serious
+     - Read edges integrate at 2 ps (design notes, Model fitted on delays
+       that moved with the step).
+     - row model_step_converged.

@@ -81,7 +81,10 @@ Parameters
 These parameters come from the model bench at each corner, which reads the
 whole macro with every code held until it has settled: the taps at fine code
 32, the fine law at tap 7, and the reference path and ctrl_clk once the replica
-loop has recovered. Each has a default
+loop has recovered. They are absolute delays, so every edge that the bench
+reads is integrated at a 2 ps step (trapezoidal), at which halving the step
+moves code (7, 10) by at most 0.034 ps; between those edges the step may reach
+10 ps (design notes, Model fitted on delays that moved with the step). Each has a default
 of 0, and the model stops at time 0 with a message when a set leaves one out
 or gives a value that makes no sense (a delay that is not positive, or a fine
 law that does not rise).

@@ -40,9 +40,10 @@ All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit 
 | bias settling after the later of two 1 us ramps (supply, iref) | at most 1000 ns | 0 | 0 | 0 | 0 | met |
 | tail headroom (own row) | at least 50 mV | 209 | 62.1 | 54.5 | 345 | met |
 | arbiter compares read wrong at the controller's sampling edge (own row) | 0 | 0 | 0 | 0 | 0 | met |
-| model against the whole macro at five codes, largest difference | at most 1 ps | 0.086 | 0.300 | 0.167 | 0.090 | met |
+| model against the whole macro at five codes, largest difference | at most 1 ps | 0.098 | 0.201 | 0.121 | 0.058 | met |
+| model bench: code (7, 10) moved by halving the step (own row) | at most 0.05 ps | 0.031 | 0.034 | 0.026 | 0.032 | met |
 | check codes' largest move over the last 4 ns of their hold (own row) | at most 0.04 ps | 0.010 | 0.016 | 0.016 | 0.006 | met |
-| logic bench: worst residual over 92 cases, each parameter set | at most 1 ps | 0.993 (worst of the four sets) | | | | met |
+| logic bench: worst residual over 92 cases, each parameter set | at most 1 ps | 0.994 (worst of the four sets) | | | | met |
 | logic bench: longest search, unknown outputs after reset | at most 160 cycles, 0 | 150, 0 | | | | met |
 | controller setup slack, slow and fast libraries | at least 0 ns | -0.238, 0.192 | | | | open at slow |
 | controller hold slack, slow and fast libraries | at least 0 ns | 0.214, 0.077 | | | | met |
@@ -59,7 +60,7 @@ With the supply and iref each ramped over 1 us, vbn reaches its 2 % band around 
 
 The delay, fine-step and jitter plots are made by `scripts/plot_delay.py`, `scripts/plot_fine_steps.py` and `scripts/plot_jitter.py` from the bench logs of the same CI run (for example `python3 scripts/plot_jitter.py build/signoff/skew_trim --run-name "..."`), and the layout picture by `layout/plot.py` (`make doc/fine_delay_layout.png`).
 
-The real-number model of delay against code (`model/skew_trim_model.sv`, see [doc/model.rst](doc/model.rst)) is fitted by the model bench on the whole macro at each corner and checked against it at five codes that no fit uses, every delay read settled. The logic bench runs the controller in Icarus around the model with the four parameter sets (`make model-params` writes them from the model bench's logs): none of its 368 case runs misses 1 ps (worst 0.993 ps). The controller and its flow are described in [doc/controller.rst](doc/controller.rst). Every open row is listed, with its reason, in `signoff/pending`, which CI prints. Each block's cell bench was also run at the crossings outside the locked corners, and two crossings run on the whole path in every CI run; see [doc/crossings.rst](doc/crossings.rst).
+The real-number model of delay against code (`model/skew_trim_model.sv`, see [doc/model.rst](doc/model.rst)) is fitted by the model bench on the whole macro at each corner and checked against it at five codes that no fit uses, every delay read settled and at a step where it no longer moves (2 ps, trapezoidal, over each edge that it reads). The logic bench runs the controller in Icarus around the model with the four parameter sets (`make model-params` writes them from the model bench's logs): none of its 368 case runs misses 1 ps (worst 0.994 ps). The controller and its flow are described in [doc/controller.rst](doc/controller.rst). Every open row is listed, with its reason, in `signoff/pending`, which CI prints. Each block's cell bench was also run at the crossings outside the locked corners, and two crossings run on the whole path in every CI run; see [doc/crossings.rst](doc/crossings.rst).
 
 ## Run time
 
