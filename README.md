@@ -17,7 +17,7 @@ This hard macro moves one channel's 1 GHz sample edge of a two-way time-interlea
 
 ## Results
 
-All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit f49fa8d on 2026-12-23 (CI passed, with SIGNOFF PASS on fine_delay and SIGNOFF OPEN on skew_trim). The line, muxes, out_stage, arbiter and bias cells are schematics (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), and fine_delay is its C-only extraction from the drawn layout in every bench. The controller's figures come from the stock OpenROAD flow on its routed and extracted layout, and the logic bench's from the controller's RTL around the real-number model. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs). The own rows at the crossings run the whole path at ff devices, 1.08 V, 85 C with bcs passives, and at ss devices, 1.08 V, 85 C with bcs passives (ss_bcs).
+All figures come from `signoff run` in a clean-clone run of `.ci/run` on commit f23a50e on 2026-12-23 (CI passed, with SIGNOFF PASS on fine_delay and SIGNOFF OPEN on skew_trim); every figure that the run on commit f49fa8d also gave came out the same; only the model and logic benches gave new figures. The line, muxes, out_stage, arbiter and bias cells are schematics (sg13_lv devices with junction areas and estimated wire loads as the kit's cparasitic), and fine_delay is its C-only extraction from the drawn layout in every bench. The controller's figures come from the stock OpenROAD flow on its routed and extracted layout, and the logic bench's from the controller's RTL around the real-number model. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ff_cold (1.32 V, 0 C, bcs). The own rows at the crossings run the whole path at ff devices, 1.08 V, 85 C with bcs passives, and at ss devices, 1.08 V, 85 C with bcs passives (ss_bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The real-number model of delay against code (`model/skew_trim_model.sv`, see [do
 
 ## Run time
 
-That run of `.ci/run` took 38 minutes 44 seconds on 8 cores, with 232.5 minutes of user and 1.6 minutes of system CPU time, which is 17 % over the project's 200-minute CPU budget: a 2-core machine would need about 117 minutes, just under the 120-minute stop. The ngspice runs' own elapsed times, summed over corners and samples from the run folders, were about 119 minutes for delay (22 whole-macro runs of 142 ns, for four corners, the two crossings and 16 mismatch samples, and two 9 ns runs at ss_hot), 85 for search (10 runs of 165 ns, the ss_bcs crossing's two among them), 33 for model (a 250 ns whole-macro run and a short arbiter run at each corner), 8.3 for fine_steps (4 runs) and 8.5 for the planted model fault at tt; these ran side by side and slightly exceed their CPU time. The ss_bcs crossing's rows added 4.6 minutes of delay and 10.8 of search; against the run on commit 5196d8a (206.5 CPU minutes) the other runs took about 14 minutes more in all on the mended line (delay 4.5, search 7, model 2.2). Holding every fine-sweep and model code until it has settled added about 30 ns to each delay run and took the model's whole-macro runs from 66 ns to 250 ns, and aiming the model fault at typical alone saved three of its four reruns.
+That run of `.ci/run` took 48 minutes 27 seconds on 8 cores, with 298.1 minutes of user and 2.0 minutes of system CPU time, 50 % over the project's 200-minute CPU budget: a 2-core machine would need about 150 minutes, beyond the 120-minute stop. The ngspice runs' own elapsed times, summed over corners and samples from the run folders, were about 157 minutes for delay (22 whole-macro runs of 142 ns, for four corners, the two crossings and 16 mismatch samples, and two 9 ns runs at ss_hot), 101 for search (10 runs of 165 ns, the ss_bcs crossing's two among them), 11.3 for fine_steps (4 runs), and the model bench's own CPU time 43 minutes (at each corner a 250 ns whole-macro run at a 2 ps step over the edges that it reads and 10 ps between, two short step-check runs and a short arbiter run) and 9.3 for its planted fault at tt; these ran side by side. Against the run on commit f49fa8d (234.1 CPU minutes) the delay, search and fine_steps benches, which did not change, took 32 %, 19 % and 36 % longer (119, 85 and 8.3 minutes then), so much of the rise is this machine's speed in this run; the model bench took 43 minutes against 33 and its fault 9.3 against 8.5. A uniform 2 ps step would have cost the model bench about 2.5 times its old time (design notes, Model fitted on delays that moved with the step). The ss_bcs crossing's rows take about 15 minutes, and holding every fine-sweep and model code until it has settled added about 30 ns to each delay run and took the model's whole-macro runs from 66 ns to 250 ns.
 
 ## What you need
 
