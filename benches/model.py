@@ -365,8 +365,9 @@ def main():
               "and at half of both", flush=True)
         step_read = []
         for name, divisor in (("step", 1), ("half_step", 2)):
-            found = spicerun.run_stepped(spicerun.deck(f"model, step check at {STEP_PS / divisor:g} ps", step_deck(COARSE_STEP_PS / divisor),
-                                                       header, netlist), folder, name, step_windows(), STEP_PS / divisor)
+            deck = spicerun.deck(f"model, step check at {STEP_PS / divisor:g} ps", step_deck(COARSE_STEP_PS / divisor),
+                                 header, netlist)
+            found = spicerun.run_stepped(deck, folder, name, step_windows(), STEP_PS / divisor)
             step_read.append([found[f"delay{index}"] * 1e12 for index in range(len(STEP_EDGES_NS))])
         step_change = largest_change(*step_read)
 

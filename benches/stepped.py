@@ -25,8 +25,9 @@ import re
 import sys
 from ctypes import CFUNCTYPE, POINTER, c_bool, c_char_p, c_double, c_int, c_void_p
 
+from spicerun import NUMBER
+
 LIBRARY = "libngspice.so.0"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A step may exceed the fine step by rounding alone
 ROUNDING = 1e-6
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -69,7 +70,7 @@ def limit(time, delta, windows, fine, final):
     A step that would reach into a window ends at its start, or, where that is nearer than fine,
     takes at most fine. A step that would pass final ends on it, or a rounding short of it.
     """
-    index = bisect.bisect_right([start for start, _ in windows], time) - 1
+    index = bisect.bisect_right(windows, (time, math.inf)) - 1
     if index >= 0 and time < windows[index][1]:
         delta = min(delta, fine)
     elif index + 1 < len(windows):
