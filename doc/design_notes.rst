@@ -716,8 +716,9 @@ trtol 1 read 0.85 ps long, with maxord 3 0.87 ps, and with trtol 1 and chgtol
 1e-17, which lets the truncation error set the step, 0.25 ps in 98 s.
 
 A uniform trapezoidal 2 ps step over the bench's 250 ns run had not finished
-at tt after the bench's 20 minutes (signoff sim, 2026-12-23), about 2.5 times
-the old CPU time. The fine step is needed only over the edges that are read,
+at tt after the bench's 20 minutes (signoff sim, 2026-12-23), more than 2.4
+times the old run's 8.3 minutes a corner (clean-clone CI run on commit f49fa8d). The
+fine step is needed only over the edges that are read,
 not over the holds in which the bias settles. ``benches/stepped.py`` runs a
 deck in ngspice's shared library and holds the step to the fine value inside
 windows through the library's step callback. With a 10 ps step up to 0.1 ns

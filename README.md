@@ -64,7 +64,7 @@ The real-number model of delay against code (`model/skew_trim_model.sv`, see [do
 
 ## Run time
 
-That run of `.ci/run` took 48 minutes 27 seconds on 8 cores, with 298.1 minutes of user and 2.0 minutes of system CPU time, 50 % over the project's 200-minute CPU budget: a 2-core machine would need about 150 minutes, beyond the 120-minute stop. The ngspice runs' own elapsed times, summed over corners and samples from the run folders, were about 157 minutes for delay (22 whole-macro runs of 142 ns, for four corners, the two crossings and 16 mismatch samples, and two 9 ns runs at ss_hot), 101 for search (10 runs of 165 ns, the ss_bcs crossing's two among them), 11.3 for fine_steps (4 runs), and the model bench's own CPU time 43 minutes (at each corner a 250 ns whole-macro run at a 2 ps step over the edges that it reads and 10 ps between, two short step-check runs and a short arbiter run) and 9.3 for its planted fault at tt; these ran side by side. Against the run on commit f49fa8d (234.1 CPU minutes) the delay, search and fine_steps benches, which did not change, took 32 %, 19 % and 36 % longer (119, 85 and 8.3 minutes then), so much of the rise is this machine's speed in this run; the model bench took 43 minutes against 33 and its fault 9.3 against 8.5. A second clean-clone run, on commit 1a118ad (stepped.py refactored, same behaviour), gave the same figures in 52 minutes 49 seconds with 328.1 CPU minutes (326.0 user, 2.1 system); in it the delay, search and fine_steps benches took 41 %, 38 % and 33 % longer than in the run on commit f49fa8d, the model bench 51 minutes and its fault 10.1. A uniform 2 ps step would have cost the model bench about 2.5 times its old time (design notes, Model fitted on delays that moved with the step). The ss_bcs crossing's rows take about 15 minutes, and holding every fine-sweep and model code until it has settled added about 30 ns to each delay run and took the model's whole-macro runs from 66 ns to 250 ns.
+That run of `.ci/run` took 48 minutes 27 seconds on 8 cores, with 298.1 minutes of user and 2.0 minutes of system CPU time, 50 % over the project's 200-minute CPU budget: a 2-core machine would need about 150 minutes, beyond the 120-minute stop. The ngspice runs' own elapsed times, summed over corners and samples from the run folders, were about 157 minutes for delay (22 whole-macro runs of 142 ns, for four corners, the two crossings and 16 mismatch samples, and two 9 ns runs at ss_hot), 101 for search (10 runs of 165 ns, the ss_bcs crossing's two among them), 11.3 for fine_steps (4 runs), and the model bench's own CPU time 43 minutes (at each corner a 250 ns whole-macro run at a 2 ps step over the edges that it reads and 10 ps between, two short step-check runs and a short arbiter run) and 9.3 for its planted fault at tt; these ran side by side. Against the run on commit f49fa8d (234.1 CPU minutes) the delay, search and fine_steps benches, which did not change, took 32 %, 19 % and 36 % longer (119, 85 and 8.3 minutes then), so much of the rise is this machine's speed in this run; the model bench took 43 minutes against 33 and its fault 9.3 against 8.5. A second clean-clone run, on commit 1a118ad (stepped.py refactored, same behaviour), gave the same figures in 52 minutes 49 seconds with 328.1 CPU minutes (326.0 user, 2.1 system); in it the delay, search and fine_steps benches took 41 %, 38 % and 33 % longer than in the run on commit f49fa8d, the model bench 51 minutes and its fault 10.1. A uniform 2 ps step had not finished the model bench's run at tt in 20 minutes, more than 2.4 times its old time (design notes, Model fitted on delays that moved with the step). The ss_bcs crossing's rows take about 15 minutes, and holding every fine-sweep and model code until it has settled added about 30 ns to each delay run and took the model's whole-macro runs from 66 ns to 250 ns.
 
 ## What you need
 
